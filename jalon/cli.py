@@ -1,0 +1,100 @@
+# ==============================================================================
+# cli.py    the jalon command
+# ==============================================================================
+
+import argparse
+import sys
+from pathlib import Path
+
+from .check import CheckError, check_gds
+from .tech import TechError
+
+
+class UsageError(Exception):
+    pass
+
+
+class Parser(argparse.ArgumentParser):
+    def error(self, message):
+        raise UsageError(message)
+
+
+# ------------------------------------------------------------------------------
+# jalon prim
+# ------------------------------------------------------------------------------
+
+def prim_pair(args):
+    from .prim import DiffPair
+    cell = DiffPair(args.dev, args.w, args.l, args.fingers, args.pattern, args.dummies, name=args.name)
+    return write_cell(cell, args.name, args.output)
+
+
+def write_cell(cell, name, output):
+    output = Path(output)
+    output.mkdir(parents=True, exist_ok=True)
+    gds = output / f"{name}.gds"
+    spice = output / f"{name}.spice"
+    cell.gds(gds)
+    cell.spice(spice)
+    print(f"{name}: layout {gds}")
+    print(f"{name}: subcircuit {spice}")
+    findings = check_gds(gds, cell=name)
+    for finding in findings:
+        print(f"{name}: {finding}")
+    if not findings:
+        print(f"{name}: check clean")
+    return 1 if findings else 0
+
+
+# ------------------------------------------------------------------------------
+# jalon check
+# ------------------------------------------------------------------------------
+
+def check(args):
+    findings = check_gds(args.gds, cell=args.cell)
+    for finding in findings:
+        print(f"{args.gds}: {finding}")
+    if not findings:
+        print(f"{args.gds}: check clean")
+    return 1 if findings else 0
+
+
+# ------------------------------------------------------------------------------
+# parser
+# ------------------------------------------------------------------------------
+
+def parser():
+    top = Parser(prog="jalon", description="SKY130 layout primitives and the chopamp front end")
+    commands = top.add_subparsers(dest="command", required=True, parser_class=Parser)
+
+    prim = commands.add_parser("prim", help="draw one primitive")
+    kinds = prim.add_subparsers(dest="kind", required=True, parser_class=Parser)
+    pair = kinds.add_parser("pair", help="differential pair")
+    pair.add_argument("--dev", default="nfet_01v8")
+    pair.add_argument("--w", type=float, default=4.0, help="finger width, um")
+    pair.add_argument("--l", type=float, default=1.0, help="gate length, um")
+    pair.add_argument("--fingers", type=int, default=8, help="fingers of each device")
+    pair.add_argument("--pattern", default="ABBA")
+    pair.add_argument("--dummies", type=int, default=2, help="dummy gates at each row end")
+    pair.add_argument("--name", default="pair")
+    pair.add_argument("-o", "--output", default="build")
+    pair.set_defaults(run=prim_pair)
+
+    checker = commands.add_parser("check", help="layout check of a GDS")
+    checker.add_argument("gds")
+    checker.add_argument("--cell")
+    checker.set_defaults(run=check)
+    return top
+
+
+def main(argv=None):
+    try:
+        args = parser().parse_args(argv)
+        return args.run(args)
+    except (UsageError, TechError, CheckError) as error:
+        print(f"jalon: error: {error}", file=sys.stderr)
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())

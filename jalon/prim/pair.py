@@ -1,0 +1,168 @@
+# ==============================================================================
+# pair.py    differential pair with dummies and common centroid
+# ==============================================================================
+
+from ..draw import Canvas, Row, draw_row, via1_pad, via2_pad
+from ..spice import Subcircuit
+from ..tech import RULES, TechError, device, snap
+
+PATTERNS = ("AB", "ABBA", "ABBA/BAAB")
+PORTS = ("da", "db", "ga", "gb", "s", "b")
+
+
+class DiffPair:
+    def __init__(self, dev="nfet_01v8", w=4.0, l=1.0, fingers=8, pattern="ABBA", dummies=2, name="pair"):
+        self.device = device(dev)
+        if pattern not in PATTERNS:
+            raise TechError(f"unknown pattern '{pattern}' (known: {', '.join(PATTERNS)})")
+        if w <= 0 or l <= 0:
+            raise TechError(f"width and length must be positive, got w={w} l={l}")
+        if w < self.device.min_w or l < self.device.min_l:
+            raise TechError(f"{dev} needs w >= {self.device.min_w} and l >= {self.device.min_l}, got w={w} l={l}")
+        if snap(w) != w or snap(l) != l:
+            raise TechError(f"w and l must lie on the {RULES['grid']} um grid, got w={w} l={l}")
+        if fingers < 2 or fingers % 2:
+            raise TechError(f"fingers must be even and at least 2 (two fingers share each drain), got {fingers}")
+        if pattern != "AB" and fingers % 4:
+            raise TechError(f"pattern {pattern} needs fingers in multiples of 4, got {fingers}")
+        if dummies < 0:
+            raise TechError(f"dummies must not be negative, got {dummies}")
+        self.dev, self.w, self.l = dev, float(w), float(l)
+        self.fingers, self.pattern, self.dummies, self.name = fingers, pattern, dummies, name
+        self._canvas = None
+        self._devices = None
+
+    # --------------------------------------------------------------------------
+    # unit order
+    # --------------------------------------------------------------------------
+
+    def unit_rows(self):
+        units = self.fingers // 2
+        if self.pattern == "AB":
+            return ["AB" * units]
+        if self.pattern == "ABBA":
+            return ["ABBA" * (units // 2)]
+        per_row = units // 2
+        first = ("ABBA" * per_row)[: 2 * per_row]
+        second = ("BAAB" * per_row)[: 2 * per_row]
+        return [first, second]
+
+    def row(self, units):
+        gates, strips, groups = [], ["s"], []
+        for _ in range(self.dummies):
+            gates.append("s")
+            strips.append("s")
+        if self.dummies:
+            groups.append((0, self.dummies - 1))
+        for unit in units:
+            net = "g" + unit.lower()
+            drain = "d" + unit.lower()
+            start = len(gates)
+            gates += [net, net]
+            strips += [drain, "s"]
+            groups.append((start, start + 1))
+        start = len(gates)
+        for _ in range(self.dummies):
+            gates.append("s")
+            strips.append("s")
+        if self.dummies:
+            groups.append((start, start + self.dummies - 1))
+        return Row(gates, strips, groups)
+
+    # --------------------------------------------------------------------------
+    # drawing
+    # --------------------------------------------------------------------------
+
+    def draw(self):
+        if self._canvas is not None:
+            return self._canvas
+        canvas = Canvas(self.name)
+        rows = []
+        y0 = 0.0
+        for units in self.unit_rows():
+            geometry = draw_row(canvas, self.device, self.w, self.l, self.row(units), y0=y0,
+                                strip_buses=("s", "da", "db"), gate_buses=("ga", "gb"), tie_nets=("s",))
+            rows.append(geometry)
+            if len(rows) < len(self.unit_rows()):
+                y0 = snap(geometry.top + 0.6 - self._row_bottom_offset())
+        if len(rows) > 1:
+            self._stitch(canvas, rows)
+        self._ports(canvas, rows[0])
+        self._devices = [d for geometry in rows for d in geometry.devices]
+        self._canvas = canvas
+        return canvas
+
+    def _row_bottom_offset(self):
+        probe = Canvas("probe")
+        geometry = draw_row(probe, self.device, self.w, self.l, self.row(self.unit_rows()[0]),
+                            strip_buses=("s", "da", "db"), gate_buses=("ga", "gb"), tie_nets=("s",))
+        return geometry.bottom
+
+    def _stitch(self, canvas, rows):
+        # met3 columns on the right join the buses of every row
+        x_right = max(g.x_right for g in rows)
+        for k, net in enumerate(("s", "da", "db", "ga", "gb")):
+            x = snap(x_right + 0.6 + k * 0.8)
+            ys = []
+            for geometry in rows:
+                by = geometry.bus_y.get(net, geometry.gate_bus_y.get(net))
+                canvas.box("met2", geometry.x_left + 0.5, by - 0.16, x + 0.185, by + 0.16)
+                via2_pad(canvas, x, by)
+                ys.append(by)
+            canvas.box("met3", x - 0.165, min(ys) - 0.165, x + 0.165, max(ys) + 0.165)
+
+        # met1 column on the left joins the body taps
+        x = snap(rows[0].x_left - 0.6)
+        ys = []
+        for geometry in rows:
+            mid = snap(sum(geometry.tap_y) / 2)
+            canvas.box("met1", x - 0.15, mid - 0.175, geometry.x_left + 0.2, mid + 0.175)
+            ys.append(mid)
+        canvas.box("met1", x - 0.15, min(ys) - 0.175, x + 0.15, max(ys) + 0.175)
+
+    def _ports(self, canvas, geometry):
+        size = 0.3
+        left = geometry.x_left
+        for net, (x, _, by) in geometry.spans.items():
+            canvas.pin("met2", net, x - 0.15, by - 0.15, x + 0.15, by + 0.15)
+        mid = snap(sum(geometry.tap_y) / 2)
+        canvas.pin("met1", "b", left + 0.1, mid - 0.15, left + 0.1 + size, mid + 0.15)
+
+    # --------------------------------------------------------------------------
+    # views
+    # --------------------------------------------------------------------------
+
+    def devices(self):
+        self.draw()
+        return list(self._devices)
+
+    def gds(self, path):
+        self.draw().write(path)
+        return path
+
+    def subcircuit(self):
+        sub = Subcircuit(self.name, PORTS)
+        for index, (left, gate, right, _) in enumerate(self.devices()):
+            dummy = gate == "s"
+            prefix = "XD" if dummy else "XM"
+            drain, source = (left, right) if left.startswith("d") else (right, left)
+            sub.mos(f"{prefix}{index}", drain, gate, source, "b", self.device.model, self.w, self.l)
+        return sub
+
+    def spice(self, path):
+        self.subcircuit().write(path)
+        return path
+
+    def check(self, path=None):
+        from ..check import check_gds
+        import tempfile
+        import os
+        if path is None:
+            handle, path = tempfile.mkstemp(suffix=".gds")
+            os.close(handle)
+            self.gds(path)
+            try:
+                return check_gds(path, cell=self.name)
+            finally:
+                os.unlink(path)
+        return check_gds(path, cell=self.name)
