@@ -1,22 +1,42 @@
 # ==============================================================================
-# Makefile    layouts and netlists of the example cells
+# Makefile    set-up, layouts and netlists of the example cells
 # ==============================================================================
 
-PYTHON ?= python3
-JALON  ?= $(PYTHON) -m jalon
-OUT    := build/gds
+PYTHON_BASE ?= python3
+VENV        ?= .venv
+PYTHON      := $(VENV)/bin/python
+JALON       := $(PYTHON) -m jalon
+OUT         := build/gds
+SOURCES     := $(wildcard jalon/*.py jalon/*/*.py)
 
 .PHONY: all prims test clean
 
 all: prims
 
+# ------------------------------------------------------------------------------
+# set-up
+# ------------------------------------------------------------------------------
+
+$(PYTHON): pyproject.toml
+	$(PYTHON_BASE) -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --upgrade pip
+	$(PYTHON) -m pip install --quiet -e ".[test]"
+	touch $(PYTHON)
+
+# ------------------------------------------------------------------------------
+# example cells of section 2 of the plan
+# ------------------------------------------------------------------------------
+
 prims: $(OUT)/pair.gds
 
-# example pair of section 2 of the plan
-$(OUT)/pair.gds: $(wildcard jalon/*.py jalon/prim/*.py)
+$(OUT)/pair.gds: $(SOURCES) | $(PYTHON)
 	$(JALON) prim pair --dev nfet_01v8 --w 4 --l 1 --fingers 8 --pattern ABBA --dummies 2 -o $(OUT)
 
-test:
+# ------------------------------------------------------------------------------
+# tests
+# ------------------------------------------------------------------------------
+
+test: | $(PYTHON)
 	$(PYTHON) -m pytest -q
 
 clean:

@@ -1,0 +1,97 @@
+.. ==============================================================================
+.. design_review.rst    findings on the chopamp plan and what covers them
+.. ==============================================================================
+
+==================
+Design review table
+==================
+
+1 Scope
+=======
+
+This table carries the fourteen findings of the design review of the chopamp plan into the project. Each row gives the failing case, its severity, the fix made in the plan, and the test or run that now covers it. A row marked open has no test yet, and its item stays in ``signoff/pending`` under the name given.
+
+2 Findings
+==========
+
+The rows follow the review's order of severity.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - A 1/0.15 um nfet_01v8 input switch has 16 to 20 kOhm at ss_hot, and four such switches alone add about 28 nV/rtHz of input noise.
+     - serious
+     - Each CH_in and CH_fb switch stays at or under 1 kOhm at every corner and crossing, and the switch terms are in the noise table.
+     - open (``jalon:prim-quad``, ``chopamp:spec:noise``)
+   * - R2
+     - The plan's noise table used textbook values, and the kit's devices give 37 nV/rtHz at tt and 47 at ss_hot with k = 1.
+     - serious
+     - k = 2 is the baseline, the folding sources are longer, and the table is rebuilt from .noise of each kit device before layout.
+     - open (``jalon:study-noise-table``)
+   * - R3
+     - The constant-gm bias scales current as T/R, so 48 uA nominal becomes 62 to 66 uA hot with low resistors, a case no CI corner holds.
+     - serious
+     - The crossing ss_hot_rlow is added, the nominal total is held to 42 uA, and the sizing loop checks current there.
+     - open (``jalon:study-crossings``, ``chopamp:spec:current``)
+   * - R4
+     - With small switches the switch_4x fault moves the offset by only 3 to 4 uV, and the charge held on the gates through the gap was not budgeted.
+     - serious
+     - The held-charge term is budgeted, the gap is fixed on its own merits, and the shift is predicted before the fault is written.
+     - open (``jalon:fault-switch_4x``)
+   * - R5
+     - Chopper crossings drawn as pure mirror images pass through one point on one layer and short inp to inn.
+     - serious
+     - The second crossing mirrors the first with met1 and met2 exchanged, equal lengths and vias off the axis, and the checker finds shared shapes.
+     - open (``jalon:check-crossings``)
+   * - R6
+     - Pair A at 0.59 V common mode and pair B at 0.75 V see different tail drain voltages, so k and the gain drift by up to 0.74 dB at ss_hot.
+     - serious
+     - The output common mode is servoed until pair B's source equals pair A's, and the vcm port is dropped.
+     - open (``chopamp:spec:gain``, ``jalon:study-crossings``)
+   * - R7
+     - A small nfet_01v8 switch with its body at vss reaches 0.48 MOhm at 0.82 V, ss and -40 degC, and the gain drops by 0.12 dB.
+     - serious
+     - A gain-loss criterion of 0.05 dB joins the on-resistance limit, and the input range is the sensor's 0.55 V to 0.85 V.
+     - open (``jalon:study-crossings``, ``chopamp:spec:gain``)
+   * - R8
+     - A dead bias can still give the start-up measure a value, because an unbiased CMFB lets the output follow vdd through the band.
+     - serious
+     - Settling is the last exit from the band, two more rows judge the final common mode and current, and the fault startup_dead is added.
+     - open (``chopamp:spec:startup``, ``jalon:fault-startup_dead``)
+   * - R9
+     - With the offset row at tt only, a clock that stalls at ss_hot would pass every other row.
+     - serious
+     - The offset row runs 40 samples at each corner, within 6 s a sample.
+     - open (``chopamp:spec:offset``)
+   * - R10
+     - Parallel Optuna workers do not repeat for a given seed.
+     - minor
+     - Trials run one after another and only a trial's corners run side by side.
+     - open (``jalon:size-optuna``)
+   * - R11
+     - A guard ring deleted entirely gives no finding, because the checker judges only a ring it finds.
+     - minor
+     - A cell that asks for a ring carries a marker, a missing ring is a finding, and the fault ring_missing is added.
+     - open (``jalon:check-ring``, ``jalon:fault-ring_missing``)
+   * - R12
+     - The offset bench applied no step, so it could not divide each sample by its own gain, and the start-up measure took any crossing.
+     - minor
+     - The offset bench ends with a 1 mV step, and start-up settling is the last exit from the band.
+     - open (``chopamp:spec:offset``)
+   * - R13
+     - The pnp model has no process corner, so the cold common mode is 0.818 V at every process, and self-heating at -40 degC is 1.64 uW.
+     - minor
+     - Section 3.2 of the plan was corrected.
+     - none needed
+   * - R14
+     - The chopped trnoise cross-check needs about 300 periods and 25 minutes, too long for the tests.
+     - minor
+     - The source-alone trnoise check runs in the tests, and the chopped run is a study recorded apart.
+     - open (``jalon:study-trnoise``, ``jalon:study-chopped-noise``)

@@ -1,0 +1,35 @@
+# jalon-chop
+
+jalon-chop is a Python 3.11 library of SKY130 layout primitives drawn with `klayout.db`, each with its SPICE subcircuit and its own layout check. It also holds `chopamp`, the chopper-stabilised front end of a heat-pulse soil-moisture probe built from those primitives.
+
+## 1 Set-up and use
+
+Two commands do the whole set-up. Each creates the virtual environment `.venv` with the package and its test extra on first use.
+
+| command | what it does |
+|---|---|
+| `make` | builds every example cell's GDS and subcircuit into `build/gds/` |
+| `make test` | runs the tests (pytest) |
+
+One cell can be drawn on its own, for example the example pair:
+
+```
+.venv/bin/jalon prim pair --dev nfet_01v8 --w 4 --l 1 --fingers 8 --pattern ABBA --dummies 2
+.venv/bin/jalon check build/pair.gds
+```
+
+## 2 Tools the project needs
+
+The project needs the machine's `signoff` command, with Magic, Netgen, KLayout, ngspice and the sky130A kit under `PDK_ROOT`. `signoff run signoff/prims.toml` signs off the example cells. Only a run whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that every failure stands in `signoff/pending`.
+
+`.ci/run` runs the set-up, the build, the tests and every sign-off configuration, then prints `signoff/pending`.
+
+## 3 Layout
+
+| path | contents |
+|---|---|
+| `jalon/` | package: `tech.py` (layers and rules), `draw.py`, `prim/`, `check.py`, `spice.py`, `cli.py` |
+| `benches/` | ngspice decks |
+| `signoff/` | sign-off configurations, locked limits and the pending list |
+| `tests/` | pytest; `tests/cases/` own inputs, `tests/fixtures/` files taken from elsewhere, `tests/faults/` patches |
+| `doc/` | datasheets and the design review table |
