@@ -206,11 +206,13 @@ def draw_row(canvas, dev: Device, w, l, row: Row, y0=0.0, strip_buses=(), gate_b
     cuts = cut_positions(y0, y0 + w, licon, RULES["licon_space"], RULES["diff_licon_enclosure"])
     li_bottom = cuts[0] - licon / 2 - RULES["li_licon_enclosure"]
     li_top = cuts[-1] + licon / 2 + RULES["li_licon_enclosure"]
+    mcons = cut_positions(li_bottom, li_top, mcon, RULES["mcon_space"], 0.0)
+    strap_top = mcons[-1] + mcon / 2 + RULES["met1_mcon_enclosure"]
     for sx in strip_x:
         for cy in cuts:
             canvas.square("licon", sx, cy, licon)
         canvas.box("li", sx - RULES["li_width"] / 2, li_bottom, sx + RULES["li_width"] / 2, li_top)
-        for cy in cut_positions(y0, y0 + w, mcon, RULES["mcon_space"], 0.06):
+        for cy in mcons:
             canvas.square("mcon", sx, cy, mcon)
 
     # buses below
@@ -221,7 +223,7 @@ def draw_row(canvas, dev: Device, w, l, row: Row, y0=0.0, strip_buses=(), gate_b
     strap = 0.26
     for sx, net in zip(strip_x, row.strips):
         by = bus_y[net]
-        canvas.box("met1", sx - strap / 2, by - 0.16, sx + strap / 2, y0 + w - 0.01)
+        canvas.box("met1", sx - strap / 2, by - 0.16, sx + strap / 2, strap_top)
         via1_pad(canvas, sx, by)
     spans = {}
     for net, by in bus_y.items():
