@@ -27,7 +27,8 @@ $(PYTHON): pyproject.toml
 # example cells of section 2 of the plan and the ratioed sink arrays
 # ------------------------------------------------------------------------------
 
-prims: $(OUT)/pair.gds $(OUT)/ratio21.gds $(OUT)/ratio221.gds $(OUT)/quad.gds
+prims: $(OUT)/pair.gds $(OUT)/ratio21.gds $(OUT)/ratio221.gds $(OUT)/quad.gds $(OUT)/resarray.gds \
+       $(OUT)/caparray.gds
 
 $(OUT)/pair.gds: $(SOURCES) | $(PYTHON)
 	$(JALON) prim pair --dev nfet_01v8 --w 4 --l 1 --fingers 8 --pattern ABBA --dummies 2 -o $(OUT)
@@ -40,6 +41,12 @@ $(OUT)/ratio221.gds: $(SOURCES) | $(PYTHON)
 
 $(OUT)/quad.gds: $(SOURCES) | $(PYTHON)
 	$(JALON) prim quad --dev nfet_01v8 --w 1 --l 0.15 --half-dummies -o $(OUT)
+
+$(OUT)/resarray.gds: $(SOURCES) | $(PYTHON)
+	$(JALON) prim resarray --dev res_high_po --units 11 --ratio 1:10 -o $(OUT)
+
+$(OUT)/caparray.gds: $(SOURCES) | $(PYTHON)
+	$(JALON) prim caparray --dev cap_mim_m3_1 --unit 10x10 --count 8 --centroid -o $(OUT)
 
 # ------------------------------------------------------------------------------
 # chopamp schematic, filled from sizes.toml and joined with the clock path

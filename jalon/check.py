@@ -14,12 +14,15 @@ from .tech import LAYERS
 
 TOLERANCE    = 0.005
 EPSILON      = 1e-6
-RATIO_MARKER = re.compile(r"ratio (\d+(?::\d+)+)")
+RATIO_MARKER   = re.compile(r"ratio (\d+(?::\d+)+)")
+CONNECT_MARKER = re.compile(r"connect ((?:series|parallel)(?::(?:series|parallel))*)")
+FLAG_MARKERS   = ("centroid", "dummy ring")
 
-CONDUCTORS = ("li", "met1", "met2", "met3", "met4")
+CONDUCTORS = ("li", "met1", "met2", "met3", "met4", "met5")
 STACK = (("licon", "li"), ("li", "mcon"), ("mcon", "met1"), ("met1", "via1"), ("via1", "met2"),
-         ("met2", "via2"), ("via2", "met3"), ("met3", "via3"), ("via3", "met4"))
-LABELS = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
+         ("met2", "via2"), ("via2", "met3"), ("met3", "via3"), ("via3", "met4"), ("capm", "via3_cap"),
+         ("via3_cap", "met4"), ("met4", "via4"), ("via4", "met5"))
+LABELS = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5), "met5": (72, 5)}
 
 
 class CheckError(Exception):
@@ -48,6 +51,48 @@ class Gate:
     @property
     def position(self):
         return self.x if self.along == "x" else self.y
+
+
+@dataclass
+class Resistor:
+    x:     float
+    y:     float
+    w:     float
+    l:     float
+    ends:  tuple
+    along: str
+
+    @property
+    def tied(self):
+        return self.ends[0] == self.ends[1]
+
+    @property
+    def position(self):
+        # along the row, which runs across the current
+        return self.x if self.along == "y" else self.y
+
+
+@dataclass
+class Capacitor:
+    x:      float
+    y:      float
+    w:      float
+    l:      float
+    top:    str
+    bottom: str
+    square: bool = True
+
+    @property
+    def tied(self):
+        return self.top == self.bottom
+
+
+@dataclass
+class Markers:
+    ratio:    tuple = None
+    connect:  tuple = None
+    centroid: bool = False
+    ring:     bool = False
 
 
 # ------------------------------------------------------------------------------
@@ -88,7 +133,8 @@ class Extraction:
         self.dbu = layout.dbu
         self.l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, top, []))
         self.regions = {}
-        for name in ("diff", "tap", "poly", "nwell", "lvtn", "licon", "mcon", "via1", "via2", "via3") + CONDUCTORS:
+        for name in ("diff", "tap", "poly", "poly_res", "nwell", "lvtn", "licon", "mcon", "via1", "via2", "via3",
+                     "via4", "capm") + CONDUCTORS:
             number, datatype = LAYERS[name]
             self.regions[name] = self.l2n.make_layer(layout.layer(number, datatype), name)
         diff, poly = self.regions["diff"], self.regions["poly"]
@@ -96,8 +142,21 @@ class Extraction:
         self.sd = diff - poly
         self.l2n.register(self.sd, "sd")
 
+        # a poly resistor body is a device, so only the poly outside 66/13 conducts
+        self.body = poly & self.regions["poly_res"]
+        self.regions["poly"] = poly - self.regions["poly_res"]
+        self.l2n.register(self.regions["poly"], "poly_conductor")
+
+        # via3 on a MIM cap lands on its top plate, elsewhere on met3
+        via3, capm = self.regions["via3"], self.regions["capm"]
+        self.regions["via3_cap"] = via3 & capm
+        self.regions["via3"] = via3 - capm
+        self.l2n.register(self.regions["via3_cap"], "via3_cap")
+        self.l2n.register(self.regions["via3"], "via3_plain")
+
         l2n = self.l2n
-        for name in ("sd", "poly", "tap") + CONDUCTORS + ("licon", "mcon", "via1", "via2", "via3"):
+        for name in ("sd", "poly", "tap", "capm") + CONDUCTORS + ("licon", "mcon", "via1", "via2", "via3", "via3_cap",
+                                                                 "via4"):
             l2n.connect(self.sd if name == "sd" else self.regions[name])
         l2n.connect(self.sd, self.regions["licon"])
         l2n.connect(self.regions["poly"], self.regions["licon"])
@@ -174,6 +233,45 @@ class Extraction:
             floats = not tied and not self.poly_contacted(cx, cy)
             result.append(Gate(row, round(cx, 4), round(cy, 4), round(w, 4), round(l, 4),
                                net, left, right, tied, floats, along, kind))
+        return result
+
+    # --------------------------------------------------------------------------
+    # resistors and capacitors
+    # --------------------------------------------------------------------------
+
+    def resistors(self):
+        result = []
+        step = 0.02
+        poly = self.regions["poly"]
+        for polygon in self.body.merged().each():
+            box = polygon.bbox()
+            x0, y0, x1, y1 = (self.um(v) for v in (box.left, box.bottom, box.right, box.top))
+            cx, cy = (x0 + x1) / 2, (y0 + y1) / 2
+            ends = (self.net_at(poly, cx, y0 - step), self.net_at(poly, cx, y1 + step))
+            along = "y"
+            if None in ends:
+                ends = (self.net_at(poly, x0 - step, cy), self.net_at(poly, x1 + step, cy))
+                along = "x"
+            if None in ends:
+                raise CheckError(f"resistor body at ({cx:.3f}, {cy:.3f}) has no poly head at both ends")
+            l = y1 - y0 if along == "y" else x1 - x0
+            w = polygon.area() * self.dbu * self.dbu / l
+            result.append(Resistor(round(cx, 4), round(cy, 4), round(w, 4), round(l, 4), ends, along))
+        return result
+
+    def capacitors(self):
+        result = []
+        for polygon in self.regions["capm"].merged().each():
+            box = polygon.bbox()
+            x0, y0, x1, y1 = (self.um(v) for v in (box.left, box.bottom, box.right, box.top))
+            cx, cy = (x0 + x1) / 2, (y0 + y1) / 2
+            top = self.net_at(self.regions["capm"], cx, cy)
+            bottom = self.net_at(self.regions["met3"], cx, cy)
+            if bottom is None:
+                raise CheckError(f"capacitor at ({cx:.3f}, {cy:.3f}) has no met3 bottom plate beneath its centre")
+            square = polygon.area() == box.area()
+            result.append(Capacitor(round(cx, 4), round(cy, 4), round(x1 - x0, 4), round(y1 - y0, 4), top, bottom,
+                                    square))
         return result
 
     # --------------------------------------------------------------------------
@@ -411,6 +509,236 @@ def matched_findings(gates, ratio=None):
 
 
 # ------------------------------------------------------------------------------
+# resistor arrays
+# ------------------------------------------------------------------------------
+
+def ordered_counts(counts):
+    divisor = 0
+    for count in counts:
+        divisor = math.gcd(divisor, count)
+    return tuple(count // divisor for count in counts)
+
+
+def size_findings(units, kind):
+    findings = []
+    for attribute, label in (("w", "W"), ("l", "L")):
+        reference = most_common([getattr(unit, attribute) for unit in units])
+        for unit in units:
+            value = getattr(unit, attribute)
+            if abs(value - reference) > TOLERANCE + EPSILON:
+                findings.append(f"size: {kind} unit at ({unit.x:.3f}, {unit.y:.3f}) has {label} {value:.3f}, "
+                                f"the array's units {reference:.3f}")
+    return findings
+
+
+def resistor_rows(resistors):
+    # units whose bodies span the same stretch along the current form one row
+    rows = []
+    for unit in sorted(resistors, key=lambda r: (r.along, r.y if r.along == "y" else r.x, r.position)):
+        across = unit.y if unit.along == "y" else unit.x
+        for row in rows:
+            first = row[0]
+            if first.along == unit.along and abs((first.y if first.along == "y" else first.x) - across) < first.l / 2:
+                row.append(unit)
+                break
+        else:
+            rows.append([unit])
+    return [sorted(row, key=lambda r: r.position) for row in rows]
+
+
+def resistor_dummy_findings(rows):
+    findings = []
+    for number, row in enumerate(rows, start=1):
+        lead = 0
+        while lead < len(row) and row[lead].tied:
+            lead += 1
+        trail = 0
+        while trail < len(row) - lead and row[-1 - trail].tied:
+            trail += 1
+        if lead == len(row):
+            continue
+        if lead == 0:
+            findings.append(f"dummies: resistor row {number} has no dummy unit at its first end")
+        if trail == 0:
+            findings.append(f"dummies: resistor row {number} has no dummy unit at its last end")
+        if lead and trail and lead != trail:
+            findings.append(f"dummies: resistor row {number} has {lead} dummy units at its first end and {trail} "
+                            f"at its last end")
+        for unit in row[lead:len(row) - trail]:
+            if unit.tied:
+                findings.append(f"tied: resistor unit in row {number} at {unit.position:.3f} is shorted between "
+                                f"active units")
+    return findings
+
+
+def resistor_groups(resistors):
+    # active units joined through their ends; each group is one component of that graph
+    active = [r for r in resistors if not r.tied]
+    parent = {}
+
+    def root(net):
+        parent.setdefault(net, net)
+        while parent[net] != net:
+            parent[net] = parent[parent[net]]
+            net = parent[net]
+        return net
+
+    for unit in active:
+        parent[root(unit.ends[0])] = root(unit.ends[1])
+    components = defaultdict(list)
+    for unit in active:
+        components[root(unit.ends[0])].append(unit)
+
+    groups = []
+    for units in components.values():
+        degree = defaultdict(int)
+        for unit in units:
+            for net in unit.ends:
+                degree[net] += 1
+        nets = set(degree)
+        if len(nets) == 2:
+            ends = tuple(sorted(nets))
+            shape = "series" if len(units) == 1 else "parallel"
+        elif sorted(degree.values()).count(1) == 2 and all(d in (1, 2) for d in degree.values()):
+            ends = tuple(sorted(net for net, d in degree.items() if d == 1))
+            shape = "series"
+        else:
+            ends = tuple(sorted(nets))
+            shape = "mixed"
+        groups.append((ends, shape, units))
+    groups.sort(key=lambda group: group[0])
+    return groups
+
+
+def resistor_findings(resistors, markers):
+    findings = size_findings(resistors, "resistor")
+    rows = resistor_rows(resistors)
+    findings += resistor_dummy_findings(rows)
+    groups = resistor_groups(resistors)
+
+    # ports and connection
+    for ends, shape, units in groups:
+        name = " to ".join(ends)
+        for net in ends:
+            if net.startswith("$"):
+                findings.append(f"open: resistor group of {len(units)} units has an end on the unlabelled net {net}")
+        if shape == "mixed":
+            findings.append(f"connect: resistor group {name} is neither one series chain nor one parallel set")
+    if markers.connect:
+        words = markers.connect * len(groups) if len(markers.connect) == 1 else markers.connect
+        if len(words) != len(groups):
+            findings.append(f"connect: the marker names {len(markers.connect)} groups and the array has {len(groups)}")
+        else:
+            for (ends, shape, units), word in zip(groups, words):
+                if shape != word and not (len(units) == 1 and shape == "series"):
+                    findings.append(f"connect: resistor group {' to '.join(ends)} is {shape}, the marker asks {word}")
+
+    # unit counts
+    counts = [len(units) for _, _, units in groups]
+    asked = ":".join(map(str, markers.ratio)) if markers.ratio else None
+    if markers.ratio and len(markers.ratio) != len(groups):
+        findings.append(f"ratio: the marker asks {asked} and the array has {len(groups)} resistor groups")
+    elif markers.ratio and ordered_counts(counts) != ordered_counts(markers.ratio):
+        listing = ", ".join(f"{' to '.join(ends)} {len(units)}" for ends, _, units in groups)
+        findings.append(f"ratio: resistor units ({listing}) are not in the marked ratio {asked}")
+
+    # centroids along each row
+    for number, row in enumerate(rows, start=1):
+        active = [r for r in row if not r.tied]
+        if len(active) < 2:
+            continue
+        centre = sum(r.position for r in active) / len(active)
+        pitch = most_common([b.position - a.position for a, b in zip(row, row[1:])])
+        here = [(ends, [r for r in units if r in active]) for ends, _, units in groups]
+        here = [(ends, units) for ends, units in here if units]
+        odd = sum(len(units) % 2 for _, units in here)
+        for ends, units in here:
+            offset = sum(r.position for r in units) / len(units) - centre
+            # two groups of odd count can't both sit on the centre of one row
+            allowed = TOLERANCE + (pitch / 2 if odd > 1 and len(units) % 2 else 0)
+            if abs(offset) > allowed + EPSILON:
+                findings.append(f"centroid: resistor group {' to '.join(ends)} in row {number} sits "
+                                f"{offset * 1000:.1f} nm from the row's centre")
+    return findings
+
+
+# ------------------------------------------------------------------------------
+# capacitor arrays
+# ------------------------------------------------------------------------------
+
+def grid_lines(values):
+    lines = []
+    for value in sorted(values):
+        if not lines or value - lines[-1][-1] > 0.5:
+            lines.append([value])
+        else:
+            lines[-1].append(value)
+    return [sum(line) / len(line) for line in lines]
+
+
+def capacitor_findings(capacitors, markers):
+    findings = size_findings(capacitors, "capacitor")
+    for unit in capacitors:
+        if not unit.square:
+            findings.append(f"size: capacitor unit at ({unit.x:.3f}, {unit.y:.3f}) is not a rectangle")
+
+    # groups by plate nets
+    groups = defaultdict(list)
+    for unit in capacitors:
+        if not unit.tied:
+            groups[(unit.top, unit.bottom)].append(unit)
+    keys = sorted(groups)
+    for top, bottom in keys:
+        for net, plate in ((top, "top"), (bottom, "bottom")):
+            if net.startswith("$"):
+                findings.append(f"open: capacitor group of {len(groups[(top, bottom)])} units has its {plate} plate "
+                                f"on the unlabelled net {net}")
+
+    # unit counts
+    counts = [len(groups[key]) for key in keys]
+    asked = ":".join(map(str, markers.ratio)) if markers.ratio else None
+    if markers.ratio and len(markers.ratio) != len(keys):
+        findings.append(f"ratio: the marker asks {asked} and the array has {len(keys)} capacitor groups")
+    elif markers.ratio and ordered_counts(counts) != ordered_counts(markers.ratio):
+        listing = ", ".join(f"{top} {len(groups[(top, bottom)])}" for top, bottom in keys)
+        findings.append(f"ratio: capacitor units ({listing}) are not in the marked ratio {asked}")
+
+    # centroids
+    if markers.centroid:
+        centroids = {}
+        for key in keys:
+            units = groups[key]
+            centroids[key] = (sum(u.x for u in units) / len(units), sum(u.y for u in units) / len(units))
+        for i, first in enumerate(keys):
+            for second in keys[i + 1:]:
+                (ax, ay), (bx, by) = centroids[first], centroids[second]
+                dx, dy = bx - ax, by - ay
+                if abs(dx) > TOLERANCE + EPSILON or abs(dy) > TOLERANCE + EPSILON:
+                    findings.append(f"centroid: capacitor groups {first[0]} and {second[0]} differ by "
+                                    f"{dx * 1000:.1f} nm in x and {dy * 1000:.1f} nm in y")
+
+    # dummy ring
+    tied = [unit for unit in capacitors if unit.tied]
+    if markers.ring and not tied:
+        findings.append("dummies: the marker asks for a dummy ring and no capacitor unit is tied off")
+    elif tied:
+        xs = grid_lines([u.x for u in capacitors])
+        ys = grid_lines([u.y for u in capacitors])
+        for x in xs:
+            for y in ys:
+                edge = x in (xs[0], xs[-1]) or y in (ys[0], ys[-1])
+                unit = next((u for u in capacitors if abs(u.x - x) < 0.5 and abs(u.y - y) < 0.5), None)
+                if edge and unit is None:
+                    findings.append(f"dummies: the dummy ring has no unit at ({x:.3f}, {y:.3f})")
+                elif edge and not unit.tied:
+                    findings.append(f"dummies: capacitor unit at ({unit.x:.3f}, {unit.y:.3f}) on the array's edge "
+                                    f"is not tied off")
+                elif unit is not None and not edge and unit.tied:
+                    findings.append(f"tied: capacitor unit at ({unit.x:.3f}, {unit.y:.3f}) is shorted inside the array")
+    return findings
+
+
+# ------------------------------------------------------------------------------
 # chopper quads
 # ------------------------------------------------------------------------------
 
@@ -517,19 +845,32 @@ def quad_findings(extraction, quads):
 
 def parse_markers(texts):
     # texts of other tools on the kit's text layer, such as a cell's name, are not markers
-    ratio = None
+    markers = Markers()
     for text in texts:
-        if text.split(" ")[0] != "ratio":
-            continue
-        match = RATIO_MARKER.fullmatch(text.strip())
-        if not match:
+        word = text.split(" ")[0]
+        if word == "ratio":
+            match = RATIO_MARKER.fullmatch(text.strip())
+            if not match:
+                raise CheckError(f"unreadable marker text '{text}'")
+            if markers.ratio is not None:
+                raise CheckError("more than one ratio marker")
+            markers.ratio = tuple(int(part) for part in match.group(1).split(":"))
+            if min(markers.ratio) < 1:
+                raise CheckError(f"marker ratio '{text}' has a zero part")
+        elif word == "connect":
+            match = CONNECT_MARKER.fullmatch(text.strip())
+            if not match:
+                raise CheckError(f"unreadable marker text '{text}'")
+            if markers.connect is not None:
+                raise CheckError("more than one connect marker")
+            markers.connect = tuple(match.group(1).split(":"))
+        elif text.strip() == "centroid":
+            markers.centroid = True
+        elif text.strip() == "dummy ring":
+            markers.ring = True
+        elif word in ("centroid", "dummy"):
             raise CheckError(f"unreadable marker text '{text}'")
-        if ratio is not None:
-            raise CheckError("more than one ratio marker")
-        ratio = tuple(int(part) for part in match.group(1).split(":"))
-        if min(ratio) < 1:
-            raise CheckError(f"marker ratio '{text}' has a zero part")
-    return ratio
+    return markers
 
 
 def short_findings(extraction):
@@ -543,12 +884,21 @@ def short_findings(extraction):
 def check_gds(path, cell=None):
     layout, top = read_layout(path, cell)
     extraction = Extraction(layout, top)
-    ratio = parse_markers(extraction.markers())
+    markers = parse_markers(extraction.markers())
     gates = extraction.gates()
-    if not gates:
+    resistors = extraction.resistors()
+    capacitors = extraction.capacitors()
+    if not (gates or resistors or capacitors):
         raise CheckError(f"{os.fspath(path)}: nothing to judge in cell '{top.name}' (no gate, resistor, "
                          f"capacitor or ring)")
-    quads = find_quads(gates)
-    optional = frozenset((g.x, g.y) for quad in quads for members in quad.switches.values() for g in members)
-    return (short_findings(extraction) + dummy_findings(gates, optional) + matched_findings(gates, ratio)
-            + quad_findings(extraction, quads))
+    findings = short_findings(extraction)
+    if gates:
+        quads = find_quads(gates)
+        optional = frozenset((g.x, g.y) for quad in quads for members in quad.switches.values() for g in members)
+        findings += (dummy_findings(gates, optional) + matched_findings(gates, markers.ratio)
+                     + quad_findings(extraction, quads))
+    if resistors:
+        findings += resistor_findings(resistors, markers)
+    if capacitors:
+        findings += capacitor_findings(capacitors, markers)
+    return findings

@@ -37,6 +37,18 @@ def prim_quad(args):
     return write_cell(cell, args.name, args.output)
 
 
+def prim_resarray(args):
+    from .prim import ResArray
+    cell = ResArray(args.dev, args.units, args.ratio, args.w, args.l, args.dummies, args.connect, name=args.name)
+    return write_cell(cell, args.name, args.output)
+
+
+def prim_caparray(args):
+    from .prim import CapArray
+    cell = CapArray(args.dev, args.unit, args.count, args.centroid, args.dummies, args.ratio, name=args.name)
+    return write_cell(cell, args.name, args.output)
+
+
 def write_cell(cell, name, output):
     output = Path(output)
     output.mkdir(parents=True, exist_ok=True)
@@ -108,6 +120,29 @@ def parser():
     quad.add_argument("--name", default="quad")
     quad.add_argument("-o", "--output", default="build")
     quad.set_defaults(run=prim_quad)
+
+    resarray = kinds.add_parser("resarray", help="ratioed res_high_po array")
+    resarray.add_argument("--dev", default="res_high_po")
+    resarray.add_argument("--units", type=int, default=11, help="active units in all groups")
+    resarray.add_argument("--ratio", default="1:10", help="units of each group, such as 1:10 or 1:49")
+    resarray.add_argument("--w", type=float, default=2.0, help="unit width, um")
+    resarray.add_argument("--l", type=float, default=32.0, help="unit body length, um")
+    resarray.add_argument("--dummies", type=int, default=1, help="dummy units at each row end")
+    resarray.add_argument("--connect", default="series", help="series or parallel, for all groups or one per group")
+    resarray.add_argument("--name", default="resarray")
+    resarray.add_argument("-o", "--output", default="build")
+    resarray.set_defaults(run=prim_resarray)
+
+    caparray = kinds.add_parser("caparray", help="common-centroid MIM capacitor array")
+    caparray.add_argument("--dev", default="cap_mim_m3_1")
+    caparray.add_argument("--unit", default="10x10", help="unit size W x L, um, such as 10x10")
+    caparray.add_argument("--count", type=int, default=8, help="active units in all groups")
+    caparray.add_argument("--ratio", default="1:1", help="units of each group")
+    caparray.add_argument("--centroid", action="store_true", help="common-centroid placement of the groups")
+    caparray.add_argument("--dummies", action="store_true", help="a ring of tied dummy units")
+    caparray.add_argument("--name", default="caparray")
+    caparray.add_argument("-o", "--output", default="build")
+    caparray.set_defaults(run=prim_caparray)
 
     checker = commands.add_parser("check", help="layout check of a GDS")
     checker.add_argument("gds")

@@ -9,10 +9,6 @@ from dataclasses import dataclass
 # ------------------------------------------------------------------------------
 
 # Markers are texts on the kit's text layer. The kit's DRC deck reads a shape on 81/4 as a
-# standard-cell area with relaxed rules, and Magic moves a text on 81/4 onto the net beneath
-# it, which renames that net in extraction. Nothing is ever drawn on 81/4.
-
-# Markers are texts on the kit's text layer. The kit's DRC deck reads a shape on 81/4 as a
 # standard-cell area with relaxed rules, and Magic moves a text on 81/4 onto the net beneath it,
 # which renames that net in extraction. Nothing is ever drawn on 81/4.
 
@@ -39,6 +35,11 @@ LAYERS = {
     "via3":       (70, 44),
     "met4":       (71, 20),
     "met4_label": (71, 5),
+    "met4_pin":   (71, 16),
+    "via4":       (71, 44),
+    "met5":       (72, 20),
+    "met5_label": (72, 5),
+    "met5_pin":   (72, 16),
     "capm":       (89, 44),
     "nsdm":       (93, 44),
     "psdm":       (94, 20),
@@ -104,6 +105,30 @@ RULES = {
     "met3_width":            0.3,     # m3.1
     "met3_space":            0.3,     # m3.2
     "met3_via2_enclosure":   0.065,   # m3.4
+    "met3_wide_space":       0.4,     # m3.3d   to met3 wider than 3 um
+    "via3_size":             0.2,     # via3.1
+    "via3_space":            0.2,     # via3.2
+    "met3_via3_enclosure":   0.06,    # via3.4 (0.09 via3.5 on two adjacent sides)
+    "met4_via3_enclosure":   0.065,   # m4.3
+    "met4_width":            0.3,     # m4.1
+    "met4_space":            0.3,     # m4.2
+    "met4_wide_space":       0.4,     # m4.5b   to met4 wider than 3 um
+    "met4_area":             0.24,    # m4.4a
+    "via4_size":             0.8,     # via4.1
+    "via4_space":            0.8,     # via4.2
+    "met4_via4_enclosure":   0.19,    # via4.4
+    "met5_via4_enclosure":   0.31,    # m5.3
+    "met5_width":            1.6,     # m5.1
+    "met5_space":            1.6,     # m5.2
+    "met5_area":             4.0,     # m5.4
+    "capm_width":            1.0,     # capm.1
+    "capm_space":            0.84,    # capm.2a
+    "bottom_plate_space":    1.2,     # capm.2b  between met3 bottom plates
+    "met3_capm_enclosure":   0.14,    # capm.3
+    "capm_via3_enclosure":   0.14,    # capm.4
+    "capm_via3_space":       0.14,    # capm.5
+    "capm_via2_space":       0.14,    # capm.8
+    "capm_met3_space":       1.34,    # capm.11 to met3 not under the capm (Magic; 0.5 in the KLayout deck)
     "implant_enclosure":     0.125,   # nsd.5a, psd.5a  implant around diff or tap
     "implant_width":         0.38,    # nsd.1, psd.1
     "implant_space":         0.38,    # nsd.2, psd.2
@@ -145,6 +170,45 @@ def device(name):
     if name not in DEVICES:
         raise TechError(f"unknown device '{name}' (known: {', '.join(DEVICES)})")
     return DEVICES[name]
+
+
+# ------------------------------------------------------------------------------
+# poly resistors
+# ------------------------------------------------------------------------------
+
+RULES.update({
+    "res_contact_width":     0.19,    # licon.1b  slot on a poly resistor head
+    "res_contact_length":    2.0,     # licon.1c
+    "res_contact_space":     0.51,    # licon.2c  between the long edges of two slots
+    "res_space":             0.48,    # poly.9    poly resistor to poly, diff or tap
+    "rpm_res_enclosure":     0.2,     # rpm.3
+    "psdm_res_enclosure":    0.11,    # rpm.4
+    "npc_res_enclosure":     0.095,   # rpm.5
+})
+
+
+@dataclass(frozen=True)
+class Resistor:
+    name:  str
+    min_w: float
+    min_l: float
+
+    @property
+    def model(self):
+        return f"sky130_fd_pr__{self.name}"
+
+
+# Magic holds its xhrpoly body, 0.16 um shorter than the 66/13 marker, to the 0.35 um width
+# of P+ poly.1a in both directions, so the shortest L is 0.51 um.
+RESISTORS = {
+    "res_high_po": Resistor("res_high_po", 0.35, 0.51),
+}
+
+
+def resistor(name):
+    if name not in RESISTORS:
+        raise TechError(f"unknown device '{name}' (known resistors: {', '.join(RESISTORS)})")
+    return RESISTORS[name]
 
 
 def snap(value):
