@@ -30,7 +30,14 @@ A chopper quad has four switches in one line, S1 and S3 on the left and their mi
 .venv/bin/jalon prim quad --dev nfet_01v8 --w 1 --l 0.15 --half-dummies
 ```
 
-The check reads the GDS alone. It reports ports shorted together, missing or unequal dummies, gates tied to their own source or drain away from the row ends, matched groups on one source whose finger counts differ (or break the marked ratio), matched fingers whose W or L differ by more than 5 nm, and group centroids more than 5 nm apart. In a chopper quad it reports switches that differ in finger count, W or L, and net pairs (in_p with in_n, out_p with out_n) that differ by more than 5 nm in the length of any metal, in any via count, or in how often they cross the clock lines. Length here is half the perimeter of the net's merged shapes on a layer, totalled over the whole net. A layout with no gate to judge is an error, as is an unreadable file or marker.
+A resistor array puts identical res_high_po units in one row, interleaved by the ratio with dummy units at both ends, and connects each group in series or in parallel. A capacitor array puts identical cap_mim_m3_1 units on one met3 bottom plate, in a common-centroid grid with `--centroid` and inside a ring of tied dummy units with `--dummies`. Both are described, with the measurement of their extracted values against the kit, in `doc/passives.rst`.
+
+```
+.venv/bin/jalon prim resarray --dev res_high_po --units 11 --ratio 1:10
+.venv/bin/jalon prim caparray --dev cap_mim_m3_1 --unit 10x10 --count 8 --centroid
+```
+
+The check reads the GDS alone. It reports ports shorted together, missing or unequal dummies, gates tied to their own source or drain away from the row ends, matched groups on one source whose finger counts differ (or break the marked ratio), matched fingers whose W or L differ by more than 5 nm, and group centroids more than 5 nm apart. In a chopper quad it reports switches that differ in finger count, W or L, and net pairs (in_p with in_n, out_p with out_n) that differ by more than 5 nm in the length of any metal, in any via count, or in how often they cross the clock lines. Length here is half the perimeter of the net's merged shapes on a layer, totalled over the whole net. In resistor and capacitor arrays it reports units whose W or L differ by more than 5 nm, missing or untied dummies, groups that end on unlabelled nets, unit counts that break the marked ratio, resistor groups that are not the marked series or parallel connection, and group centroids more than 5 nm apart. A layout with no gate, resistor or capacitor to judge is an error, as is an unreadable file or marker.
 
 `jalon sensor` prints the junction signal for one percent of soil water, computed from Table I of the reference paper on the soil-moisture interface by the method of section 1 of the plan, beside the paper's 22 uV.
 
@@ -47,7 +54,7 @@ The project needs the machine's `signoff` command, with Magic, Netgen, KLayout, 
 | path | contents |
 |---|---|
 | `jalon/` | package: `tech.py` (layers and rules), `draw.py`, `prim/`, `check.py`, `spice.py`, `cli.py` |
-| `benches/` | ngspice decks |
+| `benches/` | ngspice decks, and `passives.py`, the measurement of the passive arrays against the kit |
 | `signoff/` | sign-off configurations, locked limits and the pending list |
 | `tests/` | pytest; `tests/cases/` own inputs, `tests/fixtures/` files taken from elsewhere, `tests/faults/` patches |
 | `doc/` | datasheets and the design review table |
