@@ -28,7 +28,7 @@ $(PYTHON): pyproject.toml
 # ------------------------------------------------------------------------------
 
 prims: $(OUT)/pair.gds $(OUT)/ratio21.gds $(OUT)/ratio221.gds $(OUT)/quad.gds $(OUT)/resarray.gds \
-       $(OUT)/caparray.gds
+       $(OUT)/caparray.gds $(OUT)/pair_ring.gds
 
 $(OUT)/pair.gds: $(SOURCES) | $(PYTHON)
 	$(JALON) prim pair --dev nfet_01v8 --w 4 --l 1 --fingers 8 --pattern ABBA --dummies 2 -o $(OUT)
@@ -47,6 +47,9 @@ $(OUT)/resarray.gds: $(SOURCES) | $(PYTHON)
 
 $(OUT)/caparray.gds: $(SOURCES) | $(PYTHON)
 	$(JALON) prim caparray --dev cap_mim_m3_1 --unit 10x10 --count 8 --centroid -o $(OUT)
+
+$(OUT)/pair_ring.gds: $(OUT)/pair.gds $(SOURCES) | $(PYTHON)
+	$(JALON) prim ring --kind ptap --around $(OUT)/pair.gds -o $(OUT)
 
 # ------------------------------------------------------------------------------
 # chopamp schematic, filled from sizes.toml and joined with the clock path

@@ -79,7 +79,7 @@ The rows follow the review's order of severity.
      - A guard ring deleted entirely gives no finding, because the checker judges only a ring it finds.
      - minor
      - A cell that asks for a ring carries a marker, a missing ring is a finding, and the fault ring_missing is added.
-     - open (``jalon:check-ring``, ``jalon:fault-ring_missing``)
+     - the ring rules of ``jalon check`` (a ring asked by the ``guard ring`` marker or by ``--ring``, diffusion, li and met1 each one shape with one hole, every device inside the hole), the faults ring_missing and ring_open of ``signoff/prims.toml`` on the signed-off cell pair_ring, and ``tests/test_check_ring.py``
    * - R12
      - The offset bench applied no step, so it could not divide each sample by its own gain, and the start-up measure took any crossing.
      - minor

@@ -16,7 +16,8 @@ TOLERANCE    = 0.005
 EPSILON      = 1e-6
 RATIO_MARKER   = re.compile(r"ratio (\d+(?::\d+)+)")
 CONNECT_MARKER = re.compile(r"connect ((?:series|parallel)(?::(?:series|parallel))*)")
-FLAG_MARKERS   = ("centroid", "dummy ring")
+GUARD_MARKER   = re.compile(r"guard ring (ptap|ntap)")
+IMPLANTS       = {"ptap": "psdm", "ntap": "nsdm"}
 
 CONDUCTORS = ("li", "met1", "met2", "met3", "met4", "met5")
 STACK = (("licon", "li"), ("li", "mcon"), ("mcon", "met1"), ("met1", "via1"), ("via1", "met2"),
@@ -93,6 +94,7 @@ class Markers:
     connect:  tuple = None
     centroid: bool = False
     ring:     bool = False
+    guard:    str = None
 
 
 # ------------------------------------------------------------------------------
@@ -134,7 +136,7 @@ class Extraction:
         self.l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, top, []))
         self.regions = {}
         for name in ("diff", "tap", "poly", "poly_res", "nwell", "lvtn", "licon", "mcon", "via1", "via2", "via3",
-                     "via4", "capm") + CONDUCTORS:
+                     "via4", "capm", "psdm", "nsdm") + CONDUCTORS:
             number, datatype = LAYERS[name]
             self.regions[name] = self.l2n.make_layer(layout.layer(number, datatype), name)
         diff, poly = self.regions["diff"], self.regions["poly"]
@@ -273,6 +275,19 @@ class Extraction:
             result.append(Capacitor(round(cx, 4), round(cy, 4), round(x1 - x0, 4), round(y1 - y0, 4), top, bottom,
                                     square))
         return result
+
+    # --------------------------------------------------------------------------
+    # guard rings
+    # --------------------------------------------------------------------------
+
+    def devices(self):
+        return (self.gate + self.body + self.regions["capm"]).merged()
+
+    def taps(self, kind):
+        return (self.regions["tap"] & self.regions[IMPLANTS[kind]]).merged()
+
+    def closed_taps(self):
+        return [p for kind in IMPLANTS for p in self.taps(kind).each() if p.holes()]
 
     # --------------------------------------------------------------------------
     # nets and markers
@@ -739,6 +754,56 @@ def capacitor_findings(capacitors, markers):
 
 
 # ------------------------------------------------------------------------------
+# guard rings
+# ------------------------------------------------------------------------------
+
+def hole_region(polygon):
+    return kdb.Region(kdb.Polygon(list(polygon.each_point_hole(0))))
+
+
+def where(extraction, box):
+    centre = box.center()
+    return f"({extraction.um(centre.x):.3f}, {extraction.um(centre.y):.3f})"
+
+
+def ring_layer_findings(extraction, label, region, devices, reach):
+    # the ring on one layer: the shape that reaches round the devices, one hole, every device in it
+    around = [p for p in region.each() if p.bbox().contains(reach.bbox().p1) and p.bbox().contains(reach.bbox().p2)]
+    if not around:
+        return None
+    shape = max(around, key=lambda p: p.bbox().area())
+    if shape.holes() == 0:
+        return [f"ring open: the ring's {label} has a gap (no hole)"]
+    if shape.holes() > 1:
+        return [f"ring open: the ring's {label} has {shape.holes()} holes, not one"]
+    outside = devices - hole_region(shape)
+    return [f"ring missing: the device at {where(extraction, p.bbox())} lies outside the ring's {label} hole"
+            for p in outside.each()]
+
+
+def ring_findings(extraction, kind):
+    devices = extraction.devices()
+    kinds = [kind] if kind else list(IMPLANTS)
+    reach = devices if not devices.is_empty() else extraction.taps(kinds[0])
+    for name in kinds:
+        taps = extraction.taps(name)
+        found = ring_layer_findings(extraction, f"{name} diffusion", taps, devices, reach)
+        if found is None:
+            continue
+        ring = max((p for p in taps.each() if p.bbox().contains(reach.bbox().p1)
+                    and p.bbox().contains(reach.bbox().p2)), key=lambda p: p.bbox().area())
+        for layer in ("li", "met1"):
+            metal = extraction.regions[layer].merged()
+            over = metal.interacting(kdb.Region(ring))
+            layered = ring_layer_findings(extraction, layer, over, devices, reach)
+            found += layered if layered is not None else [f"ring open: the ring's {layer} does not reach round "
+                                                          f"the cell"]
+        return found
+    asked = kind or "ptap or ntap"
+    return [f"ring missing: the cell asks for a {asked} ring and no {asked} diffusion reaches round its devices"]
+
+
+# ------------------------------------------------------------------------------
 # chopper quads
 # ------------------------------------------------------------------------------
 
@@ -864,6 +929,13 @@ def parse_markers(texts):
             if markers.connect is not None:
                 raise CheckError("more than one connect marker")
             markers.connect = tuple(match.group(1).split(":"))
+        elif word == "guard":
+            match = GUARD_MARKER.fullmatch(text.strip())
+            if not match:
+                raise CheckError(f"unreadable marker text '{text}'")
+            if markers.guard is not None:
+                raise CheckError("more than one guard ring marker")
+            markers.guard = match.group(1)
         elif text.strip() == "centroid":
             markers.centroid = True
         elif text.strip() == "dummy ring":
@@ -881,14 +953,15 @@ def short_findings(extraction):
 # entry
 # ------------------------------------------------------------------------------
 
-def check_gds(path, cell=None):
+def check_gds(path, cell=None, ring=()):
     layout, top = read_layout(path, cell)
     extraction = Extraction(layout, top)
     markers = parse_markers(extraction.markers())
     gates = extraction.gates()
     resistors = extraction.resistors()
     capacitors = extraction.capacitors()
-    if not (gates or resistors or capacitors):
+    asked = markers.guard is not None or top.name in ring
+    if not (gates or resistors or capacitors or asked or extraction.closed_taps()):
         raise CheckError(f"{os.fspath(path)}: nothing to judge in cell '{top.name}' (no gate, resistor, "
                          f"capacitor or ring)")
     findings = short_findings(extraction)
@@ -901,4 +974,6 @@ def check_gds(path, cell=None):
         findings += resistor_findings(resistors, markers)
     if capacitors:
         findings += capacitor_findings(capacitors, markers)
+    if asked:
+        findings += ring_findings(extraction, markers.guard)
     return findings

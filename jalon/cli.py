@@ -49,6 +49,12 @@ def prim_caparray(args):
     return write_cell(cell, args.name, args.output)
 
 
+def prim_ring(args):
+    from .prim import GuardRing
+    cell = GuardRing(args.kind, args.around, args.width, args.spacing, args.net, name=args.name)
+    return write_cell(cell, cell.name, args.output)
+
+
 def write_cell(cell, name, output):
     output = Path(output)
     output.mkdir(parents=True, exist_ok=True)
@@ -71,7 +77,7 @@ def write_cell(cell, name, output):
 # ------------------------------------------------------------------------------
 
 def check(args):
-    findings = check_gds(args.gds, cell=args.cell)
+    findings = check_gds(args.gds, cell=args.cell, ring=args.ring or ())
     for finding in findings:
         print(f"{args.gds}: {finding}")
     if not findings:
@@ -144,9 +150,20 @@ def parser():
     caparray.add_argument("-o", "--output", default="build")
     caparray.set_defaults(run=prim_caparray)
 
+    ring = kinds.add_parser("ring", help="guard ring around a cell's GDS")
+    ring.add_argument("--kind", default="ptap", help="ptap or ntap")
+    ring.add_argument("--around", required=True, help="GDS of the enclosed cell, with its .spice beside it")
+    ring.add_argument("--width", type=float, help="tap width, um (default: one licon and its enclosures)")
+    ring.add_argument("--spacing", type=float, help="enclosed cell's box to the ring, um (default: the least legal)")
+    ring.add_argument("--net", help="the ring's port (default: b for ptap, vdd for ntap)")
+    ring.add_argument("--name", help="top cell (default: the enclosed cell's name with _ring)")
+    ring.add_argument("-o", "--output", default="build")
+    ring.set_defaults(run=prim_ring)
+
     checker = commands.add_parser("check", help="layout check of a GDS")
     checker.add_argument("gds")
     checker.add_argument("--cell")
+    checker.add_argument("--ring", action="append", metavar="CELL", help="a cell that must have a guard ring")
     checker.set_defaults(run=check)
 
     moisture = commands.add_parser("sensor", help="junction signal per percent of soil water")

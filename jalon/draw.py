@@ -2,6 +2,7 @@
 # draw.py    klayout.db canvas and transistor finger rows
 # ==============================================================================
 
+import math
 from dataclasses import dataclass, field
 
 import klayout.db as kdb
@@ -64,15 +65,24 @@ class Canvas:
 # contact stacks
 # ------------------------------------------------------------------------------
 
+def grid_steps(value, up=False):
+    steps = value / RULES["grid"]
+    return math.ceil(steps - 1e-6) if up else int(round(steps))
+
+
 def cut_positions(start, stop, size, space, margin):
     # centres of as many cuts as fit between start and stop, centred
-    span = stop - start - 2 * margin
-    count = int((span + space + 1e-9) // (size + space))
+    # Counted in whole grid steps, because snapping each centre alone rounds halves to even and
+    # lets the pitch alternate a grid step short of the cut spacing.
+    size_steps, space_steps = grid_steps(size), grid_steps(space)
+    low = grid_steps(start) + grid_steps(margin, up=True)
+    span = grid_steps(stop) - grid_steps(margin, up=True) - low
+    count = (span + space_steps) // (size_steps + space_steps)
     if count < 1:
         return []
-    used = count * size + (count - 1) * space
-    first = start + margin + (span - used) / 2 + size / 2
-    return [snap(first + i * (size + space)) for i in range(count)]
+    slack = span - count * size_steps - (count - 1) * space_steps
+    first = low + slack // 2
+    return [round((first + i * (size_steps + space_steps)) * RULES["grid"] + size / 2, 4) for i in range(count)]
 
 
 def via1_pad(canvas, x, y):

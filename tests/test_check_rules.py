@@ -142,9 +142,11 @@ def make_prim_commands():
 
 
 def test_make_draws_nothing_on_stdcell_layer(tmp_path):
+    # the Makefile's $(OUT) names the output folder, here the test's own
     commands = make_prim_commands()
     assert len(commands) >= 3
     for command in commands:
+        command = [part.replace("$(OUT)", str(tmp_path)) for part in command]
         assert main([*command, "-o", str(tmp_path)]) == 0
     written = sorted(tmp_path.glob("*.gds"))
     assert len(written) == len(commands)

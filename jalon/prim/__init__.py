@@ -6,5 +6,6 @@ from .caparray import CapArray
 from .pair import DiffPair
 from .quad import ChopperQuad
 from .resarray import ResArray
+from .ring import GuardRing
 
-__all__ = ["CapArray", "ChopperQuad", "DiffPair", "ResArray"]
+__all__ = ["CapArray", "ChopperQuad", "DiffPair", "GuardRing", "ResArray"]

@@ -37,7 +37,14 @@ A resistor array puts identical res_high_po units in one row, interleaved by the
 .venv/bin/jalon prim caparray --dev cap_mim_m3_1 --unit 10x10 --count 8 --centroid
 ```
 
-The check reads the GDS alone. It reports ports shorted together, missing or unequal dummies, gates tied to their own source or drain away from the row ends, matched groups on one source whose finger counts differ (or break the marked ratio), matched fingers whose W or L differ by more than 5 nm, and group centroids more than 5 nm apart. In a chopper quad it reports switches that differ in finger count, W or L, and net pairs (in_p with in_n, out_p with out_n) that differ by more than 5 nm in the length of any metal, in any via count, or in how often they cross the clock lines. Length here is half the perimeter of the net's merged shapes on a layer, totalled over the whole net. In resistor and capacitor arrays it reports units whose W or L differ by more than 5 nm, missing or untied dummies, groups that end on unlabelled nets, unit counts that break the marked ratio, resistor groups that are not the marked series or parallel connection, and group centroids more than 5 nm apart. A layout with no gate, resistor or capacitor to judge is an error, as is an unreadable file or marker.
+A guard ring goes round the GDS of any cell, with the cell's subcircuit beside it. The ring is tap diffusion with licon, li, mcon and met1 all the way round, at the kit's least spacing from the enclosed shapes, and its net is a labelled port. A ptap ring shares the substrate with the cell's own ptap body, so it takes the body's port `b` and the port list stays the same. The generator writes `guard ring ptap` or `guard ring ntap` on the marker layer.
+
+```
+.venv/bin/jalon prim ring --kind ptap --around build/gds/pair.gds -o build/gds
+.venv/bin/jalon check build/gds/pair.gds --ring pair
+```
+
+The check reads the GDS alone. It reports ports shorted together, missing or unequal dummies, gates tied to their own source or drain away from the row ends, matched groups on one source whose finger counts differ (or break the marked ratio), matched fingers whose W or L differ by more than 5 nm, and group centroids more than 5 nm apart. In a chopper quad it reports switches that differ in finger count, W or L, and net pairs (in_p with in_n, out_p with out_n) that differ by more than 5 nm in the length of any metal, in any via count, or in how often they cross the clock lines. Length here is half the perimeter of the net's merged shapes on a layer, totalled over the whole net. In resistor and capacitor arrays it reports units whose W or L differ by more than 5 nm, missing or untied dummies, groups that end on unlabelled nets, unit counts that break the marked ratio, resistor groups that are not the marked series or parallel connection, and group centroids more than 5 nm apart. A cell that asks for a guard ring, by its marker or by `--ring CELL`, must have one whose diffusion, li and met1 each form one shape with one hole, with every device of the cell inside the hole, or the check says "ring open" or "ring missing". A layout with no gate, resistor, capacitor or ring to judge is an error, as is an unreadable file or marker.
 
 `jalon sensor` prints the junction signal for one percent of soil water, computed from Table I of the reference paper on the soil-moisture interface by the method of section 1 of the plan, beside the paper's 22 uV.
 
