@@ -295,8 +295,8 @@ def main(argv=None):
     # ratio mismatch of the block's divider
     dw, dl, rf = divider_unit()
     hand = ratio_sigma(dw, dl, 1, rf)
-    print(f"passives: Rf/Rg 3 sigma by hand, W {dw:g} L {dl:g} um, 1:{rf}   {3 * hand * 100:.3f} % "
-          f"(section 4.5 allows {RATIO_LIMIT * 100:.1f} %)")
+    print(f"passives: Rf/Rg 3 sigma from the kit constants, W {dw:g} L {dl:g} um, 1:{rf}   "
+          f"{3 * hand * 100:.3f} % (section 4.5 allows {RATIO_LIMIT * 100:.1f} %)")
     if args.samples:
         figures = ngspice(mismatch_deck(dw, dl, 1, rf, args.samples, args.seed, library), folder,
                           ["ratio_mean", "ratio_sigma"])

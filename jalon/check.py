@@ -534,6 +534,19 @@ def ordered_counts(counts):
     return tuple(count // divisor for count in counts)
 
 
+def ratio_findings(kind, counts, ratio):
+    # counts: (group name, unit count) in port order
+    if not ratio:
+        return []
+    asked = ":".join(map(str, ratio))
+    if len(ratio) != len(counts):
+        return [f"ratio: the marker asks {asked} and the array has {len(counts)} {kind} groups"]
+    if ordered_counts([count for _, count in counts]) != ordered_counts(ratio):
+        listing = ", ".join(f"{name} {count}" for name, count in counts)
+        return [f"ratio: {kind} units ({listing}) are not in the marked ratio {asked}"]
+    return []
+
+
 def size_findings(units, kind):
     findings = []
     for attribute, label in (("w", "W"), ("l", "L")):
@@ -649,13 +662,8 @@ def resistor_findings(resistors, markers):
                     findings.append(f"connect: resistor group {' to '.join(ends)} is {shape}, the marker asks {word}")
 
     # unit counts
-    counts = [len(units) for _, _, units in groups]
-    asked = ":".join(map(str, markers.ratio)) if markers.ratio else None
-    if markers.ratio and len(markers.ratio) != len(groups):
-        findings.append(f"ratio: the marker asks {asked} and the array has {len(groups)} resistor groups")
-    elif markers.ratio and ordered_counts(counts) != ordered_counts(markers.ratio):
-        listing = ", ".join(f"{' to '.join(ends)} {len(units)}" for ends, _, units in groups)
-        findings.append(f"ratio: resistor units ({listing}) are not in the marked ratio {asked}")
+    findings += ratio_findings("resistor", [(" to ".join(ends), len(units)) for ends, _, units in groups],
+                               markers.ratio)
 
     # centroids along each row
     for number, row in enumerate(rows, start=1):
@@ -710,13 +718,8 @@ def capacitor_findings(capacitors, markers):
                                 f"on the unlabelled net {net}")
 
     # unit counts
-    counts = [len(groups[key]) for key in keys]
-    asked = ":".join(map(str, markers.ratio)) if markers.ratio else None
-    if markers.ratio and len(markers.ratio) != len(keys):
-        findings.append(f"ratio: the marker asks {asked} and the array has {len(keys)} capacitor groups")
-    elif markers.ratio and ordered_counts(counts) != ordered_counts(markers.ratio):
-        listing = ", ".join(f"{top} {len(groups[(top, bottom)])}" for top, bottom in keys)
-        findings.append(f"ratio: capacitor units ({listing}) are not in the marked ratio {asked}")
+    findings += ratio_findings("capacitor", [(top, len(groups[(top, bottom)])) for top, bottom in keys],
+                               markers.ratio)
 
     # centroids
     if markers.centroid:
@@ -766,12 +769,15 @@ def where(extraction, box):
     return f"({extraction.um(centre.x):.3f}, {extraction.um(centre.y):.3f})"
 
 
-def ring_layer_findings(extraction, label, region, devices, reach):
-    # the ring on one layer: the shape that reaches round the devices, one hole, every device in it
-    around = [p for p in region.each() if p.bbox().contains(reach.bbox().p1) and p.bbox().contains(reach.bbox().p2)]
-    if not around:
-        return None
-    shape = max(around, key=lambda p: p.bbox().area())
+def surrounding(region, reach):
+    # the largest shape of the region whose box holds the reach's box
+    box = reach.bbox()
+    around = [p for p in region.each() if p.bbox().contains(box.p1) and p.bbox().contains(box.p2)]
+    return max(around, key=lambda p: p.bbox().area()) if around else None
+
+
+def ring_shape_findings(extraction, label, shape, devices):
+    # one ring layer: one hole, and every device in it
     if shape.holes() == 0:
         return [f"ring open: the ring's {label} has a gap (no hole)"]
     if shape.holes() > 1:
@@ -786,19 +792,18 @@ def ring_findings(extraction, kind):
     kinds = [kind] if kind else list(IMPLANTS)
     reach = devices if not devices.is_empty() else extraction.taps(kinds[0])
     for name in kinds:
-        taps = extraction.taps(name)
-        found = ring_layer_findings(extraction, f"{name} diffusion", taps, devices, reach)
-        if found is None:
+        ring = surrounding(extraction.taps(name), reach)
+        if ring is None:
             continue
-        ring = max((p for p in taps.each() if p.bbox().contains(reach.bbox().p1)
-                    and p.bbox().contains(reach.bbox().p2)), key=lambda p: p.bbox().area())
+        findings = ring_shape_findings(extraction, f"{name} diffusion", ring, devices)
         for layer in ("li", "met1"):
-            metal = extraction.regions[layer].merged()
-            over = metal.interacting(kdb.Region(ring))
-            layered = ring_layer_findings(extraction, layer, over, devices, reach)
-            found += layered if layered is not None else [f"ring open: the ring's {layer} does not reach round "
-                                                          f"the cell"]
-        return found
+            over = extraction.regions[layer].merged().interacting(kdb.Region(ring))
+            shape = surrounding(over, reach)
+            if shape is None:
+                findings.append(f"ring open: the ring's {layer} does not reach round the cell")
+            else:
+                findings += ring_shape_findings(extraction, layer, shape, devices)
+        return findings
     asked = kind or "ptap or ntap"
     return [f"ring missing: the cell asks for a {asked} ring and no {asked} diffusion reaches round its devices"]
 
@@ -908,40 +913,35 @@ def quad_findings(extraction, quads):
     return findings
 
 
+MARKER_FORMS = {
+    # first word  pattern         field      reading of the match
+    "ratio":   (RATIO_MARKER,   "ratio",   lambda m: tuple(int(part) for part in m.group(1).split(":"))),
+    "connect": (CONNECT_MARKER, "connect", lambda m: tuple(m.group(1).split(":"))),
+    "guard":   (GUARD_MARKER,   "guard",   lambda m: m.group(1)),
+}
+
+
 def parse_markers(texts):
     # texts of other tools on the kit's text layer, such as a cell's name, are not markers
     markers = Markers()
     for text in texts:
         word = text.split(" ")[0]
-        if word == "ratio":
-            match = RATIO_MARKER.fullmatch(text.strip())
+        if word in MARKER_FORMS:
+            pattern, field, reading = MARKER_FORMS[word]
+            match = pattern.fullmatch(text.strip())
             if not match:
                 raise CheckError(f"unreadable marker text '{text}'")
-            if markers.ratio is not None:
-                raise CheckError("more than one ratio marker")
-            markers.ratio = tuple(int(part) for part in match.group(1).split(":"))
-            if min(markers.ratio) < 1:
-                raise CheckError(f"marker ratio '{text}' has a zero part")
-        elif word == "connect":
-            match = CONNECT_MARKER.fullmatch(text.strip())
-            if not match:
-                raise CheckError(f"unreadable marker text '{text}'")
-            if markers.connect is not None:
-                raise CheckError("more than one connect marker")
-            markers.connect = tuple(match.group(1).split(":"))
-        elif word == "guard":
-            match = GUARD_MARKER.fullmatch(text.strip())
-            if not match:
-                raise CheckError(f"unreadable marker text '{text}'")
-            if markers.guard is not None:
-                raise CheckError("more than one guard ring marker")
-            markers.guard = match.group(1)
+            if getattr(markers, field) is not None:
+                raise CheckError(f"more than one {word} marker")
+            setattr(markers, field, reading(match))
         elif text.strip() == "centroid":
             markers.centroid = True
         elif text.strip() == "dummy ring":
             markers.ring = True
         elif word in ("centroid", "dummy"):
             raise CheckError(f"unreadable marker text '{text}'")
+    if markers.ratio and min(markers.ratio) < 1:
+        raise CheckError(f"marker ratio '{':'.join(map(str, markers.ratio))}' has a zero part")
     return markers
 
 

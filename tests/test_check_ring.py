@@ -176,3 +176,35 @@ def test_generated_ring_without_marker_needs_asking(pair_ring):
     assert [f for f in check_gds(pair_ring) if f.startswith("ring")] == []
     findings = check_gds(pair_ring, ring=("pair_ring",))
     assert any(f.startswith("ring missing:") for f in findings), findings
+
+
+# ------------------------------------------------------------------------------
+# command line
+# ------------------------------------------------------------------------------
+
+def test_ring_command_writes_the_ringed_pair(tmp_path, capsys):
+    assert main(["prim", "pair", "-o", str(tmp_path)]) == 0
+    assert main(["prim", "ring", "--kind", "ptap", "--around", str(tmp_path / "pair.gds"), "-o", str(tmp_path)]) == 0
+    assert (tmp_path / "pair_ring.gds").exists()
+    spice = (tmp_path / "pair_ring.spice").read_text()
+    assert ".subckt pair_ring da db ga gb s b" in spice
+    assert "pair_ring: check clean" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("argv", [
+    ["--kind", "nokit"],
+    ["--kind", "ptap", "--width", "0"],
+    ["--kind", "ptap", "--spacing", "-1"],
+])
+def test_bad_ring_input_is_one_line_and_exit_two(tmp_path, capsys, argv):
+    assert main(["prim", "pair", "-o", str(tmp_path)]) == 0
+    capsys.readouterr()
+    assert main(["prim", "ring", *argv, "--around", str(tmp_path / "pair.gds"), "-o", str(tmp_path)]) == 2
+    error = capsys.readouterr().err
+    assert error.startswith("jalon: error: ") and error.count("\n") == 1, error
+    assert not (tmp_path / "pair_ring.gds").exists()
+
+
+def test_ring_around_a_missing_gds_is_exit_two(tmp_path, capsys):
+    assert main(["prim", "ring", "--around", str(tmp_path / "pair.gds"), "-o", str(tmp_path)]) == 2
+    assert capsys.readouterr().err.startswith("jalon: error: ")
