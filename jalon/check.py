@@ -75,13 +75,13 @@ class Resistor:
 
 @dataclass
 class Capacitor:
-    x:      float
-    y:      float
-    w:      float
-    l:      float
-    top:    str
-    bottom: str
-    square: bool = True
+    x:         float
+    y:         float
+    w:         float
+    l:         float
+    top:       str
+    bottom:    str
+    rectangle: bool = True
 
     @property
     def tied(self):
@@ -271,9 +271,9 @@ class Extraction:
             bottom = self.net_at(self.regions["met3"], cx, cy)
             if bottom is None:
                 raise CheckError(f"capacitor at ({cx:.3f}, {cy:.3f}) has no met3 bottom plate beneath its centre")
-            square = polygon.area() == box.area()
+            rectangle = polygon.area() == box.area()
             result.append(Capacitor(round(cx, 4), round(cy, 4), round(x1 - x0, 4), round(y1 - y0, 4), top, bottom,
-                                    square))
+                                    rectangle))
         return result
 
     # --------------------------------------------------------------------------
@@ -702,7 +702,7 @@ def grid_lines(values):
 def capacitor_findings(capacitors, markers):
     findings = size_findings(capacitors, "capacitor")
     for unit in capacitors:
-        if not unit.square:
+        if not unit.rectangle:
             findings.append(f"size: capacitor unit at ({unit.x:.3f}, {unit.y:.3f}) is not a rectangle")
 
     # groups by plate nets
