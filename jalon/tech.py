@@ -129,6 +129,13 @@ RULES = {
     "capm_via3_space":       0.14,    # capm.5
     "capm_via2_space":       0.14,    # capm.8
     "capm_met3_space":       1.34,    # capm.11 to met3 not under the capm (Magic; 0.5 in the KLayout deck)
+    "res_contact_width":     0.19,    # licon.1b  slot on a poly resistor head
+    "res_contact_length":    2.0,     # licon.1c
+    "res_contact_space":     0.51,    # licon.2c  between the long edges of two slots
+    "res_space":             0.48,    # poly.9    poly resistor to poly, diff or tap
+    "rpm_res_enclosure":     0.2,     # rpm.3
+    "psdm_res_enclosure":    0.11,    # rpm.4
+    "npc_res_enclosure":     0.095,   # rpm.5
     "implant_enclosure":     0.125,   # nsd.5a, psd.5a  implant around diff or tap
     "implant_width":         0.38,    # nsd.1, psd.1
     "implant_space":         0.38,    # nsd.2, psd.2
@@ -175,17 +182,6 @@ def device(name):
 # ------------------------------------------------------------------------------
 # poly resistors
 # ------------------------------------------------------------------------------
-
-RULES.update({
-    "res_contact_width":     0.19,    # licon.1b  slot on a poly resistor head
-    "res_contact_length":    2.0,     # licon.1c
-    "res_contact_space":     0.51,    # licon.2c  between the long edges of two slots
-    "res_space":             0.48,    # poly.9    poly resistor to poly, diff or tap
-    "rpm_res_enclosure":     0.2,     # rpm.3
-    "psdm_res_enclosure":    0.11,    # rpm.4
-    "npc_res_enclosure":     0.095,   # rpm.5
-})
-
 
 @dataclass(frozen=True)
 class Resistor:

@@ -271,9 +271,10 @@ def test_generated_ring_missing_a_dummy_fails(capring):
     assert any(f.startswith("dummies: the dummy ring has no unit") for f in findings), findings
 
 
-@pytest.mark.parametrize("content", [b"", b"not a layout at all\n"])
-def test_garbled_capacitor_gds_is_an_error(tmp_path, content):
-    path = tmp_path / "caparray.gds"
+@pytest.mark.parametrize("name", ["caparray", "resarray"])
+@pytest.mark.parametrize("content", [b"", b"not a layout at all\n", b"\x00\x06\x00\x02\x00"])
+def test_garbled_array_gds_is_an_error(tmp_path, name, content):
+    path = tmp_path / f"{name}.gds"
     path.write_bytes(content)
     with pytest.raises(CheckError):
         check_gds(path)
@@ -352,14 +353,6 @@ def test_generated_ratio_other_than_marked_fails(tmp_path):
     layout.write(str(path))
     findings = check_gds(path)
     assert any(f.startswith("ratio:") and "1:9" in f for f in findings), findings
-
-
-@pytest.mark.parametrize("content", [b"", b"\x00\x06\x00\x02\x00"])
-def test_garbled_resistor_gds_is_an_error(tmp_path, content):
-    path = tmp_path / "resarray.gds"
-    path.write_bytes(content)
-    with pytest.raises(CheckError):
-        check_gds(path)
 
 
 # ------------------------------------------------------------------------------
