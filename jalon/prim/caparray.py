@@ -8,7 +8,7 @@ import re
 from ..draw import Canvas, cut_positions
 from ..spice import Subcircuit
 from .base import Primitive
-from .pair import GROUPS, parse_ratio, spread
+from .ratio import GROUPS, parse_ratio, spread
 from ..tech import RULES, TechError, snap
 
 MODEL        = "sky130_fd_pr__cap_mim_m3_1"

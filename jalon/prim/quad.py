@@ -16,6 +16,7 @@ RISER_GAP   = 0.6     # riser centre beyond the row's end
 TRACK_DROP  = 0.6     # upper track below the lowest tap
 TRACK_PITCH = 0.8
 FINGER_MAX  = 5.0
+MARKER      = "quad"
 
 
 class ChopperQuad(Primitive):
@@ -103,6 +104,7 @@ class ChopperQuad(Primitive):
         self._clocks(canvas, rows)
         self._crossings(canvas, rows)
         self._body(canvas, rows)
+        self._marker(canvas, rows)
         self._devices = [(label, d) for label, geometry in rows.items() for d in geometry.devices]
         self._canvas = canvas
         return canvas
@@ -188,6 +190,12 @@ class ChopperQuad(Primitive):
         first = ordered[0]
         mid = snap(sum(first.tap_y) / 2)
         canvas.pin("met1", "b", first.x_left + 0.1, mid - 0.15, first.x_left + 0.4, mid + 0.15)
+
+    def _marker(self, canvas, rows):
+        # the check holds a cell with this text to exactly four switches
+        axis = snap((rows["s3"].x_right + rows["s4"].x_left) / 2)
+        top = max(g.top for g in rows.values())
+        canvas.label("marker", MARKER, axis, snap(top + 0.5))
 
     # --------------------------------------------------------------------------
     # views

@@ -6,7 +6,7 @@ from ..draw import Canvas, cut_positions, via1_pad
 from ..spice import Subcircuit
 from ..tech import RULES, TechError, resistor, snap
 from .base import Primitive
-from .pair import GROUPS, parse_ratio, spread
+from .ratio import GROUPS, parse_ratio, spread
 
 CONNECTIONS = ("series", "parallel")
 
