@@ -60,7 +60,7 @@ CHOPAMP := design/chopamp
 chopamp: build/chopamp/chopamp.spice
 
 build/chopamp/chopamp.spice: $(CHOPAMP)/chopamp.spice $(CHOPAMP)/sizes.toml $(CHOPAMP)/clock.spice jalon/blocks/schematic.py | $(PYTHON)
-	$(PYTHON) -m jalon.blocks.schematic $@ $(CHOPAMP)/clock.spice
+	$(PYTHON) -m jalon.blocks.schematic --design $(CHOPAMP) $@ $(CHOPAMP)/clock.spice
 
 # ------------------------------------------------------------------------------
 # tests

@@ -2,14 +2,16 @@
 .. design_review.rst    findings on the chopamp plan and what covers them
 .. ==============================================================================
 
-==================
+===================
 Design review table
-==================
+===================
 
 1 Scope
 =======
 
-This table carries the findings of the design review of the chopamp plan into the project: R1 to R14 from the first review, R15 to R18 from the second, and R19 to R29 from the review of the changed plan. Each row gives the failing case, its severity, the fix made in the plan, and the test or run that now covers it. A row marked open has no test yet, and its item stays in ``signoff/pending`` under the name given.
+This table carries the findings of the design review of the chopamp plan into the project. R1 to R14 come from the first review, R15 to R18 from the second, and R19 to R29 from the review of the changed plan. R30 to R36 come from the measurements of the built work, and R37 to R41 from the review of the plan that those measurements changed. Each row gives the failing case, its severity, the fix made in the plan, and the test or run that now covers it. A row marked open is not yet covered in full, and its item stays in ``signoff/pending`` under the name given.
+
+Each figure from a run of the project names that run. The sign-off run of the schematic at commit 5dd60eb is ``signoff run signoff/chopamp.toml`` at that commit, with no layout drawn, over the four corners tt, ss_hot, ff_cold and ff_hot. Section 4 gives the figures of that run that no row of the pending list can hold.
 
 2 Findings
 ==========
@@ -29,17 +31,17 @@ The rows follow the review's order of severity.
      - A 1/0.15 um nfet_01v8 input switch has 16 to 20 kOhm at ss_hot, and four such switches alone add about 28 nV/rtHz of input noise.
      - serious
      - Each CH_in and CH_fb switch stays at or under 1 kOhm at every corner and crossing, and the switch terms are in the noise table.
-     - informed by the input switch study (``doc/switch_study.rst``), which chose an nfet_01v8_lvt of 20 um with its body at the input node at 356 Ohm worst case over tt, ss_hot and ss_cold; the noise row stays open (``chopamp:spec:noise``)
+     - informed by the Input switch study (section 8), which chose an nfet_01v8_lvt of 20 um with its body at the input node at 356 Ohm worst case over tt, ss_hot and ss_cold; the noise row stays open (``chopamp:spec:noise``)
    * - R2
      - The plan's noise table used textbook values, and the kit's devices give 37 nV/rtHz at tt and 47 at ss_hot with k = 1.
      - serious
      - k = 2 is the baseline, the folding sources are longer, and the table is rebuilt from .noise of each kit device before layout.
-     - the noise bench (``benches/noise.sp``) on the schematic gives 30.9 nV/rtHz at ss_hot, 26.2 at tt and 21.4 at ff_cold in ``signoff run signoff/chopamp.toml``; the device table is in ``doc/noise_budget.rst``; extraction stays open (``chopamp:spec:noise``)
+     - open until extraction (``chopamp:spec:noise``). In the sign-off run of the schematic at commit 5dd60eb the noise bench (``benches/noise.sp``) gives 30.897 nV/rtHz at ss_hot, 30.687 at ff_hot, 26.170 at tt and 21.313 at ff_cold, against the specification's 35 nV/rtHz. The device-by-device table is in the Noise budget (section 3).
    * - R3
      - The constant-gm bias scales current as T/R, so 48 uA nominal becomes 62 to 66 uA hot with low resistors, a case no CI corner holds.
      - serious
      - The crossing ss_hot_rlow is added, the nominal total is held to 42 uA, and the sizing loop checks current there.
-     - ``design/chopamp/study/current_crossings.py`` gives a static block current of 46.6 uA at ss_hot_rlow and 53.0 uA at 85 degC, 1.98 V and low resistance, against 38.0 uA at tt from the loop bench; the chopped current row stays open (``chopamp:spec:current``)
+     - open (``chopamp:spec:current``). ``design/chopamp/study/current_crossings.py`` measures the static current at ss_hot_rlow and at hot_hv_rlow, and R18 gives its figures.
    * - R4
      - With small switches the switch_4x fault moves the offset by only 3 to 4 uV, and the charge held on the gates through the gap was not budgeted.
      - serious
@@ -54,17 +56,17 @@ The rows follow the review's order of severity.
      - Pair A at 0.59 V common mode and pair B at 0.75 V see different tail drain voltages, so k and the gain drift by up to 0.74 dB at ss_hot.
      - serious
      - The output common mode is servoed until pair B's source equals pair A's, and the vcm port is dropped.
-     - the schematic's servo; the startup bench holds the output common mode within 8.1 mV of the input at every corner, and the current crossings study shows 51 mV at ff, 85 degC, 1.98 V; the gain row stays open (``chopamp:spec:gain``)
+     - open (``chopamp:spec:gain``). In the sign-off run of the schematic at commit 5dd60eb the servo holds the output common mode of the startup bench within 9.4292 mV of the input at tt, ss_hot and ff_cold, the worst being ss_hot. R30 gives the case at ff, 85 degC and 1.98 V.
    * - R7
      - A small nfet_01v8 switch with its body at vss reaches 0.48 MOhm at 0.82 V, ss and -40 degC, and the gain drops by 0.12 dB.
      - serious
      - A gain-loss criterion of 0.05 dB joins the on-resistance limit, and the input range is the sensor's 0.55 V to 0.85 V.
-     - informed by the input switch study (``doc/switch_study.rst``), which gives at most 0.0030 dB of gain loss for the chosen switch at ss_cold and 0.85 V; the block's crossings and gain row stay open (``jalon:study-crossings``, ``chopamp:spec:gain``)
+     - informed by the Input switch study (section 5), which gives at most 0.0030 dB of gain loss for the chosen switch at ss_cold and 0.85 V; the block's crossings and gain row stay open (``jalon:study-crossings``, ``chopamp:spec:gain``)
    * - R8
      - A dead bias can still give the start-up measure a value, because an unbiased CMFB lets the output follow vdd through the band.
      - serious
      - Settling is the last exit from the band, two more rows judge the final common mode and current, and the fault startup_dead is added.
-     - ``benches/startup.sp`` (settle_us, cm_error_mv, idd_ua) and the fault startup_dead in ``signoff/chopamp.toml``, which fails startup_current at tt and ff_cold; the row stays open until extraction (``chopamp:spec:startup``)
+     - ``benches/startup.sp`` (settle_us, cm_error_mv, idd_ua) and the fault startup_dead in ``signoff/chopamp.toml``, which in the sign-off run of the schematic at commit 5dd60eb fails startup_current at tt and ff_cold. The row stays open until extraction (``chopamp:spec:startup``).
    * - R9
      - With the offset row at tt only, a clock that stalls at ss_hot would pass every other row.
      - serious
@@ -109,17 +111,17 @@ The rows follow the review's order of severity.
      - At ss, 1.62 V, 85 degC and 0.55 V input the pair source sits at about 0.11 V, where the tail sink leaves saturation and the noise rises.
      - serious
      - The crossings cm_low_hot and cm_high_cold are added, and the locked rows noise_cm_low and noise_cm_high hold the noise at both common-mode edges.
-     - open (``chopamp:spec:noise_cm_low``, ``chopamp:spec:noise_cm_high``)
+     - open until extraction (``chopamp:spec:noise_cm_low``, ``chopamp:spec:noise_cm_high``). In the sign-off run of the schematic at commit 5dd60eb the noise bench gives 31.064 nV/rtHz at ss_hot with 0.55 V input and 24.759 nV/rtHz at ss, 1.62 V, -40 degC with 0.85 V input.
    * - R18
      - The worst supply current was checked only at 1.62 V, although bias and clock current rise with vdd.
      - serious
      - The crossing hot_hv_rlow and the locked row current_hot at ff, 85 degC, 1.98 V and low resistance are added, and sizing uses both.
-     - open (``chopamp:spec:current_hot``, ``jalon:study-crossings``)
+     - open (``chopamp:spec:current_hot``, ``chopamp:spec:current``, ``jalon:study-crossings``). The current crossings study, ``.venv/bin/python design/chopamp/study/current_crossings.py`` at commit 5dd60eb in the run folder ``build/study/current``, gives a static block current of 46.1 uA at ss_hot_rlow, and 52.0 uA at ss and 51.7 uA at ff, both at 85 degC, 1.98 V and low resistance, against the specification's 60 uA. The loop bench of the sign-off run of the schematic at commit 5dd60eb gives 36.4 uA to 38.9 uA at the four corners, least at ff_cold and most at ff_hot. All of these are static figures with clk held, so the switching current of the clock path is not in them.
    * - R19
      - The offset and gain_mismatch rows and the switch_4x fault need 240 chopped runs, expected near 12 s each, which the plan's 6 s a sample did not allow.
      - serious
      - The CI budget counts 12 s a sample, one run serves both rows, and every run is single-threaded.
-     - open (``chopamp:spec:offset``, ``jalon:fault-switch_4x``)
+     - open (``chopamp:spec:offset``, ``jalon:fault-switch_4x``). R39 revises this budget.
    * - R20
      - The tail sinks need a 2:1 common-centroid array, which no primitive drew, and the rule that groups on one source have equal counts would flag it.
      - serious
@@ -170,6 +172,66 @@ The rows follow the review's order of severity.
      - minor
      - cm_edges is named as the tail headroom case and joins the sizing constraints.
      - open (``jalon:study-crossings``, ``jalon:size-optuna``)
+   * - R30
+     - At ff, 85 degC and 1.98 V the PMOS of the output common-mode servo sits 114 mV into triode with low resistance and 152 mV with high resistance, and the output common mode rises well above the input. No CI corner held this case, so the start-up common-mode row never saw it.
+     - serious
+     - The locked row startup_cm_hot holds the case with low resistance and the fourth corner ff_hot with high resistance, and sizing keeps the servo's saturation margin at both.
+     - open (``chopamp:spec:startup_cm_hot``, ``chopamp:spec:startup_cm``, ``jalon:size-optuna``). In the sign-off run of the schematic at commit 5dd60eb the startup bench puts the output common mode 49.290 mV from the input at the startup_cm_hot point, inside the specification's 50 mV by 0.7 mV, and 77.903 mV from it at ff_hot, which misses.
+   * - R31
+     - At ss, 85 degC and 1.62 V with res and cap low the NMOS cascodes have no saturation margin left and the DC loop gain is 41.1 dB. At ss_hot the reference devices of the first-stage CMFB sit 18 mV into triode.
+     - serious
+     - Sizing holds a saturation margin of 50 mV and a DC loop gain of at least 50 dB at the corners and at these crossings.
+     - open (``jalon:size-optuna``, ``jalon:study-crossings``). The loop bench of the sign-off run of the schematic at commit 5dd60eb prints the loop gain at 100 Hz, the lowest frequency of its sweep, as 48.074 dB at ss_hot, under that 50 dB, and as 54.440 to 55.934 dB at the other three corners. The bench prints no DC figure.
+   * - R32
+     - A quad with one via of a crossing route removed, or with one switch deleted, is judged clean, and so is a crossing with one segment longer and another shorter by the same amount.
+     - serious
+     - The generator writes a quad marker, and the check asks for exactly four switches, one connected net for every port, and crossings equal segment by segment.
+     - open (``jalon:check-quad-open``, ``jalon:check-crossings``)
+   * - R33
+     - The pair generator offers pattern AB and no dummies, and the resistor array draws ratios with no common-centroid order, all of which the check rejects. With two or more odd resistor groups the check allows half a pitch, although one row can do better, as 9 units at 1:1:1 put all three centroids on the centre.
+     - minor
+     - A generator refuses every option that its check must reject, and the least centroid offset one row allows is computed, reached by the generator and held by the check.
+     - open (``jalon:generator-refusal``, ``jalon:check-odd-centroid``)
+   * - R34
+     - The two crossings of a quad are equal in length but not in extracted capacitance, with 11.20 against 11.00 fF to ground and 0.100 against 0.083 fF to ph1 at 5/0.15 um.
+     - minor
+     - The offset budget has a line for it, and every quad is measured after extraction and held within 1 % to ground and 5 % to each clock.
+     - open (``jalon:quad-capacitance``)
+   * - R35
+     - The kit's transistor model gives the input pairs a channel noise of 1.27 to 1.33 times 4kT gm, so a hand budget with textbook factors reads about 24 % below ngspice.
+     - minor
+     - Hand checks of the noise use the model's own factor.
+     - open. The Noise budget (section 3) takes every device's noise from .noise, but the one-finger run that gives the model's factor has not been made, and no item of ``signoff/pending`` holds it.
+   * - R36
+     - The two sensor junctions alone differ by about 100 uV at 1 sigma, which at 3 sigma is 30 times the offset limit, so an offset read against zero fails.
+     - minor
+     - The offset bench reads offset_uv against the junction difference.
+     - open (``chopamp:spec:offset``)
+   * - R37
+     - The transient decks had been moved to reltol = 1e-4 on the strength of one sample. With a 500 ns step one sample then read 40.62 dB and -9.1 uV instead of 39.99 dB and 0.5 uV, and the divider stopped after one toggle on clk edges of 10 ns to 1 us. A stopped clock still prints 39.99 dB and 0 uV.
+     - serious
+     - The decks fix reltol = 1e-5, chgtol = 1e-15, a 200 ns step and a 2 ns clk edge. Every transient run counts its ph1 edges, and a row on the count fails a stopped clock.
+     - open (``chopamp:spec:gain``, ``chopamp:spec:offset``). The startup bench already sets reltol = 1e-5, chgtol = 1e-15 and a 200 ns step, but it drives clk with 5 ns edges and counts no ph1 edges.
+   * - R38
+     - ngspice's ``meas avg`` ends a window at the first time point after ``to``. A +-1 V square wave averaged over one period reads -3.2 mV with the window 300 ns off a time point, and with the output ripple of a 3 sigma first-stage offset the error reaches 23 uV at the input.
+     - serious
+     - A window spans two clk periods between corners of the clk source, where ngspice always places a time point, and a test of an ideal +-0.6 V square wave must read under 0.1 uV at the input.
+     - open (``chopamp:spec:gain``, ``chopamp:spec:offset``). The startup bench's window, 250 us to 300 us, already spans two clk periods between corners of the clk source.
+   * - R39
+     - A schematic offset sample took 31 to 39 s, not 16 s, so after extraction the 120 samples need about 110 core-minutes, which is 80 minutes of CI on 2 cores.
+     - serious
+     - The offset rows run on every core. CI is budgeted on the machine that runs it, 38 minutes on 8 cores, and also timed on 2 cores, and that time is recorded until a shorter sample brings it under the specification's 60 minutes.
+     - open (``chopamp:spec:offset``, ``chopamp:spec:offset_nominal``, ``jalon:fault-switch_4x``). The CI times on 8 and on 2 cores are recorded with each landing once the offset bench runs.
+   * - R40
+     - startup_cm_hot was locked with low resistance, where it passes narrowly, while high resistance fails it, and a row's ``at`` cannot change the resistor corner.
+     - serious
+     - A fourth corner, ff_hot, runs ff at 1.98 V and 85 degC with res and cap high.
+     - open (``chopamp:spec:startup_cm``, ``chopamp:spec:gain``, ``chopamp:spec:gain_22uv``, ``chopamp:spec:current``). The sign-off run of the schematic at commit 5dd60eb runs the static and start-up rows at ff_hot, with the figures given under R30. The chopped rows run there once the chop bench is written.
+   * - R41
+     - Whole-period averaging does not remove all of the offset ripple. A first-stage offset of +4.5 mV gives 40.12 dB and -4.4 uV of residual offset, the same three periods later, where the gain budget allowed 0.5 % and the offset budget 1 to 3 uV.
+     - serious
+     - The gain and offset budgets carry 1.5 % and 4.5 uV for a first-stage offset of 4.5 mV, and sizing holds that offset under 4.5 mV at 3 sigma.
+     - open (``chopamp:spec:gain_mismatch``, ``chopamp:spec:offset``, ``jalon:size-optuna``)
 
 3 Cases of the second reading
 =============================
@@ -195,8 +257,13 @@ A second reading of the plan and the specification raised four cases without sim
    * - 3
      - The input common-mode edges were forced only at tt, where the tails keep their headroom.
      - R17
-     - measured on the schematic: 31.1 nV/rtHz at ss_hot and 0.55 V, 24.8 nV/rtHz at ss, -40 degC and 0.85 V; open until extraction
+     - measured on the schematic, with the figures under R17, and open until extraction
    * - 4
      - The worst supply current was taken at 1.62 V, although bias and clock current rise with vdd.
      - R18
-     - measured on the schematic: 53.0 uA static at ss and 52.5 uA at ff, 85 degC, 1.98 V, low resistance; the chopped current row is not built yet (``chopamp:spec:current_hot``)
+     - static current measured on the schematic, with the figures under R18. The chopped current row is not built yet (``chopamp:spec:current_hot``).
+
+4 Figures outside the pending list
+==================================
+
+The stretch row psrr misses at ff_hot in the sign-off run of the schematic at commit 5dd60eb, with 44.638 dB against the specification's 60 dB. At tt, ss_hot and ff_cold it gives 65.909 to 68.817 dB. Sign-off does not fail a stretch row, so this miss cannot stand in ``signoff/pending`` and is recorded here. The other stretch row, lf_noise, has no bench yet and was not measured.

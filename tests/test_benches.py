@@ -91,7 +91,8 @@ def test_noise_bench_follows_the_junction_by_default(tmp_path):
 
 def test_noise_bench_runs_both_phases_on_the_schematic(tmp_path):
     from jalon.blocks import schematic
-    cells = schematic.write(tmp_path / "chopamp.spice", parts=[ROOT / "design" / "chopamp" / "clock.spice"])
+    design = ROOT / "design" / "chopamp"
+    cells = schematic.write(tmp_path / "chopamp.spice", parts=[design / "clock.spice"], design=design)
     figures = figures_of(run_deck("noise", cells, tmp_path, {"vdd": 1.8}))
     assert figures["phase_v"][0] == pytest.approx(0.0, abs=0.05)
     assert figures["phase_v"][1] == pytest.approx(1.8, abs=0.05)

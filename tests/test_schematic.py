@@ -2,12 +2,23 @@
 # test_schematic.py    the chopamp schematic generator
 # ==============================================================================
 
+import subprocess
+import sys
+from pathlib import Path
+
 import pytest
 
 from jalon.blocks import schematic
 from jalon.blocks.schematic import SchematicError, fill
 
-SIZES = {"pair": {"w": 4.8, "l": 1.5, "fingers": 3}, "divider": {"units": 2}}
+ROOT   = Path(__file__).resolve().parent.parent
+DESIGN = ROOT / "design" / "chopamp"
+SIZES  = {"pair": {"w": 4.8, "l": 1.5, "fingers": 3}, "divider": {"units": 2}}
+
+
+def run_schematic(folder, *args):
+    return subprocess.run([sys.executable, "-m", "jalon.blocks.schematic", *args], cwd=folder,
+                          capture_output=True, text=True, timeout=120)
 
 
 def test_repeat_writes_one_line_per_finger():
@@ -42,6 +53,33 @@ def test_garbled_sizes_file_is_an_error(tmp_path):
 
 
 def test_design_fills_without_m():
-    text = fill(schematic.DESIGN.joinpath("chopamp.spice").read_text(), schematic.load_sizes(schematic.DESIGN / "sizes.toml"))
+    text = fill(DESIGN.joinpath("chopamp.spice").read_text(), schematic.load_sizes(DESIGN / "sizes.toml"))
     devices = [line for line in text.splitlines() if line[:1] in "xX"]
     assert devices and not any(" m=" in line.lower() for line in devices)
+
+
+# ------------------------------------------------------------------------------
+# design folder
+# ------------------------------------------------------------------------------
+
+def test_missing_design_folder_is_a_one_line_error(tmp_path):
+    done = run_schematic(tmp_path, "chopamp.spice")
+    assert done.returncode == 2
+    assert done.stderr.count("\n") == 1
+    assert "run from the project root or give --design" in done.stderr
+    assert not (tmp_path / "chopamp.spice").exists()
+
+    done = run_schematic(tmp_path, "--design", str(tmp_path / "nokit"), "chopamp.spice")
+    assert done.returncode == 2 and "nokit not found" in done.stderr
+
+
+def test_design_folder_given_or_found_from_the_root(tmp_path):
+    clock = str(DESIGN / "clock.spice")
+    given = run_schematic(tmp_path, "--design", str(DESIGN), "given.spice", clock)
+    assert given.returncode == 0, given.stderr
+    found = run_schematic(ROOT, str(tmp_path / "found.spice"), clock)
+    assert found.returncode == 0, found.stderr
+
+    text = (tmp_path / "given.spice").read_text()
+    assert ".subckt chopamp " in text and ".subckt chopclk " in text
+    assert text == (tmp_path / "found.spice").read_text()

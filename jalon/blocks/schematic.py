@@ -2,17 +2,33 @@
 # schematic.py    fills the chopamp schematic from sizes.toml
 # ==============================================================================
 
+import argparse
 import re
+import sys
 import tomllib
 from pathlib import Path
 
 FIELD   = re.compile(r"\{([a-z_][a-z0-9_]*(?:\.[a-z0-9_]+)+)\}")
 REPEAT  = re.compile(r"\s+\$\s*(repeat|series)\s+(\S+)\s*$")
-DESIGN  = Path(__file__).resolve().parents[2] / "design" / "chopamp"
+DESIGN  = Path("design") / "chopamp"
 
 
 class SchematicError(ValueError):
     pass
+
+
+def find_design(folder=None):
+    # An installed package holds no design files, so the folder comes from the
+    # caller or from the working directory, which is the project root under make.
+    if folder is not None:
+        path = Path(folder)
+        if not path.is_dir():
+            raise SchematicError(f"design folder {path} not found")
+        return path
+    path = Path.cwd() / DESIGN
+    if not path.is_dir():
+        raise SchematicError(f"no {DESIGN} in {Path.cwd()}, run from the project root or give --design FOLDER")
+    return path
 
 
 def load_sizes(path):
@@ -74,10 +90,12 @@ def format_number(value):
     return f"{value:.6g}"
 
 
-def write(output, sizes_path=None, template=None, parts=()):
+def write(output, sizes_path=None, template=None, parts=(), design=None):
     # the filled schematic, followed by plain subcircuit files such as the clock path
-    sizes = load_sizes(sizes_path or DESIGN / "sizes.toml")
-    template = Path(template or DESIGN / "chopamp.spice")
+    if sizes_path is None or template is None:
+        design = find_design(design)
+    sizes = load_sizes(sizes_path or design / "sizes.toml")
+    template = Path(template or design / "chopamp.spice")
     text = fill(template.read_text(), sizes, template.name)
     for part in parts:
         text += "\n" + Path(part).read_text()
@@ -92,17 +110,19 @@ def write(output, sizes_path=None, template=None, parts=()):
 # ------------------------------------------------------------------------------
 
 def main(argv=None):
-    import sys
-    args = sys.argv[1:] if argv is None else argv
-    if not args:
-        print("usage: python -m jalon.blocks.schematic OUTPUT [PART.spice ...]", file=sys.stderr)
-        return 2
+    parser = argparse.ArgumentParser(prog="python -m jalon.blocks.schematic",
+                                     description="fill the chopamp schematic from sizes.toml")
+    parser.add_argument("output", metavar="OUTPUT")
+    parser.add_argument("parts", metavar="PART.spice", nargs="*", default=[])
+    parser.add_argument("--design", metavar="FOLDER",
+                        help=f"folder of chopamp.spice and sizes.toml, default {DESIGN} in the working directory")
+    args = parser.parse_args(argv)
     try:
-        write(args[0], parts=args[1:])
+        write(args.output, parts=args.parts, design=args.design)
     except (SchematicError, OSError) as error:
         print(f"schematic: error: {error}", file=sys.stderr)
         return 2
-    print(f"chopamp: schematic {args[0]}")
+    print(f"chopamp: schematic {args.output}")
     return 0
 
 

@@ -50,7 +50,8 @@ def main():
 
     kit = Path(os.environ["PDK_ROOT"]) / KIT
     BUILD.mkdir(parents=True, exist_ok=True)
-    cells = schematic.write(BUILD / "chopamp.spice", parts=[ROOT / "design" / "chopamp" / "clock.spice"])
+    design = ROOT / "design" / "chopamp"
+    cells = schematic.write(BUILD / "chopamp.spice", parts=[design / "clock.spice"], design=design)
     failed = False
     print(f"{'crossing':12s} {'process':7s} {'temp':>5s} {'vdd':>5s} {'res':4s} {'idd uA':>7s} {'out cm V':>8s}")
     for name, process, temp, vdd, res, vcm in CROSSINGS:

@@ -1,6 +1,6 @@
 # jalon-chop
 
-jalon-chop is a Python 3.11 library of SKY130 layout primitives drawn with `klayout.db`, each with its SPICE subcircuit and its own layout check. It also holds `chopamp`, the chopper-stabilised front end of a heat-pulse soil-moisture probe built from those primitives.
+jalon-chop is a library of SKY130 layout primitives for Python 3.11 and later, drawn with `klayout.db`, each with its SPICE subcircuit and its own layout check. It also holds `chopamp`, the chopper-stabilised front end of a heat-pulse soil-moisture probe built from those primitives.
 
 ## 1 Set-up and use
 
@@ -54,7 +54,7 @@ The chopamp schematic is `design/chopamp/chopamp.spice`, a template whose sizes 
 
 The project needs the machine's `signoff` command, with Magic, Netgen, KLayout, ngspice and the sky130A kit under `PDK_ROOT`. `signoff run signoff/prims.toml` signs off the example cells, and `signoff run signoff/chopamp.toml` the block, which has no layout yet and is held to its rows on the schematic. Only a run whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that every failure stands in `signoff/pending`.
 
-`.ci/run` runs the set-up, the build, the tests and every sign-off configuration, then prints `signoff/pending`.
+`.ci/run` runs the set-up, the build, the tests and every sign-off configuration, then prints `signoff/pending`. It runs the tests twice, in `.venv` with the default `python3` and in `.venv-debian` with the machine's Debian `/usr/bin/python3`, installing that Python's venv and pip with apt-get when they are missing.
 
 ## 3 Layout
 
