@@ -7,6 +7,7 @@ import sys
 from pathlib import Path
 
 from .check import CheckError, check_gds
+from .gds import LayoutError
 from .sensor import SensorError, signals
 from .tech import TechError
 
@@ -176,7 +177,7 @@ def main(argv=None):
     try:
         args = parser().parse_args(argv)
         return args.run(args)
-    except (UsageError, TechError, CheckError, SensorError) as error:
+    except (UsageError, TechError, CheckError, LayoutError, SensorError) as error:
         print(f"jalon: error: {error}", file=sys.stderr)
         return 2
 

@@ -1,6 +1,10 @@
 # ==============================================================================
-# spice.py    subcircuit writer for the primitives
+# spice.py    subcircuit writer and reader for the primitives
 # ==============================================================================
+
+from pathlib import Path
+
+from .tech import TechError
 
 
 def number(value):
@@ -30,3 +34,34 @@ class Subcircuit:
     def write(self, path):
         with open(path, "w") as handle:
             handle.write(self.text())
+
+
+def read_subcircuit(path, name):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise TechError(f"cannot read the subcircuit {path}: {getattr(error, 'strerror', None) or error}") from None
+
+    # join continuation lines
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line.strip())
+
+    sub = None
+    for line in lines:
+        fields = line.split()
+        if sub is None:
+            if len(fields) >= 2 and fields[0].lower() == ".subckt" and fields[1] == name:
+                sub = Subcircuit(name, [field for field in fields[2:] if "=" not in field])
+            continue
+        if fields and fields[0].lower() == ".ends":
+            return sub
+        if fields:
+            sub.lines.append(line)
+    if sub is None:
+        raise TechError(f"{path} holds no .subckt {name}")
+    raise TechError(f"{path}: .subckt {name} has no .ends")

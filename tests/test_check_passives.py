@@ -5,8 +5,10 @@
 import klayout.db as kdb
 import pytest
 
-from jalon.check import (Capacitor, CheckError, Extraction, Markers, Resistor, capacitor_findings, check_gds,
-                         parse_markers, read_layout, resistor_findings)
+from jalon.check import CheckError, check_gds
+from jalon.check.extraction import Capacitor, Extraction, Resistor, read_layout
+from jalon.check.markers import Markers, parse_markers
+from jalon.check.passives import capacitor_findings, resistor_findings
 from jalon.prim import CapArray, ResArray
 from jalon.cli import main
 from jalon.tech import LAYERS

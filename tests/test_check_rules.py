@@ -10,7 +10,9 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
-from jalon.check import CheckError, Gate, check_gds, matched_findings
+from jalon.check import CheckError, check_gds
+from jalon.check.extraction import Gate
+from jalon.check.rows import matched_findings
 from jalon.cli import main
 from jalon.prim import DiffPair
 from jalon.tech import LAYERS

@@ -6,7 +6,7 @@ import re
 
 import pytest
 
-from jalon.check import Extraction, read_layout
+from jalon.check.extraction import Extraction, read_layout
 from jalon.cli import main
 from jalon.prim import DiffPair
 from jalon.tech import TechError

@@ -8,7 +8,9 @@ from pathlib import Path
 import pytest
 
 import quad_edits
-from jalon.check import CheckError, Extraction, Gate, check_gds, find_quads, read_layout, switch_findings
+from jalon.check import CheckError, check_gds
+from jalon.check.extraction import Extraction, Gate, read_layout
+from jalon.check.quad import find_quads, switch_findings
 from jalon.cli import main
 from jalon.prim import ChopperQuad
 from jalon.tech import TechError

@@ -66,7 +66,7 @@ def test_bad_input_raises(pair_files, kwargs, words):
 
 
 def test_missing_gds_raises(tmp_path):
-    with pytest.raises(TechError, match="no GDS"):
+    with pytest.raises(TechError, match="no such file"):
         GuardRing("ptap", tmp_path / "pair.gds")
 
 
@@ -93,14 +93,14 @@ def test_garbled_gds_raises(tmp_path, content):
 
 def test_truncated_gds_raises(pair_files):
     pair_files.write_bytes(pair_files.read_bytes()[:300])
-    with pytest.raises(TechError, match="cannot read GDS"):
+    with pytest.raises(TechError, match="unreadable GDS"):
         GuardRing("ptap", pair_files)
 
 
 def test_gds_with_no_cell_raises(tmp_path):
     path = tmp_path / "empty.gds"
     kdb.Layout().write(str(path))
-    with pytest.raises(TechError, match="found 0"):
+    with pytest.raises(TechError, match="found none"):
         GuardRing("ptap", path)
 
 

@@ -176,11 +176,12 @@ class ChopperQuad(Primitive):
         via(x4, lower)
         segment(m1, x4, lower, x4, bus4)
 
-        # a met1 riser lands on its met2 bus through a via
-        if m2 == "met1":
-            via(x1, bus1)
-        if m1 == "met1":
-            via(x4, bus4)
+        # Every riser lands on its met2 bus through a via with square met1 and met2 pads, a met2
+        # riser too, so that each landing is its own image with met1 and met2 exchanged.
+        for x, y in ((x1, bus1), (x4, bus4)):
+            via(x, y)
+            segment("met1", x, y, x, y)
+            segment("met2", x, y, x, y)
 
     def _body(self, canvas, rows):
         ordered = list(rows.values())

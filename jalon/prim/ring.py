@@ -10,7 +10,8 @@ from pathlib import Path
 import klayout.db as kdb
 
 from ..draw import Canvas, cut_positions
-from ..spice import Subcircuit
+from ..gds import LayoutError, read_layout
+from ..spice import Subcircuit, read_subcircuit
 from ..tech import LAYERS, RULES, TechError, snap
 from .base import Primitive
 
@@ -150,60 +151,14 @@ def draw_sides(canvas, inner, outer, layers):
 # enclosed cell read from a GDS and its .spice
 # ------------------------------------------------------------------------------
 
-def read_layout(path):
-    path = Path(path)
-    if not path.is_file():
-        raise TechError(f"no GDS at {path}")
-    layout = kdb.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        reason = str(error).splitlines()[0] if str(error) else "unreadable"
-        raise TechError(f"cannot read GDS {path}: {reason}") from None
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        names = ", ".join(cell.name for cell in tops) or "none"
-        raise TechError(f"GDS {path} needs one top cell, found {len(tops)} ({names})")
-    return layout, tops[0]
-
-
-def read_subcircuit(path, name):
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise TechError(f"cannot read the subcircuit {path}: {getattr(error, 'strerror', None) or error}") from None
-
-    # join continuation lines
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line.strip())
-
-    body = None
-    for line in lines:
-        fields = line.split()
-        if body is None:
-            if len(fields) >= 2 and fields[0].lower() == ".subckt" and fields[1] == name:
-                sub = Subcircuit(name, [field for field in fields[2:] if "=" not in field])
-                body = sub.lines
-            continue
-        if fields and fields[0].lower() == ".ends":
-            return sub
-        if fields:
-            body.append(line)
-    if body is None:
-        raise TechError(f"{path} holds no .subckt {name}")
-    raise TechError(f"{path}: .subckt {name} has no .ends")
-
-
 class Enclosed:
     def __init__(self, around):
         if isinstance(around, (str, os.PathLike)):
             path = Path(around)
-            self.layout, self.cell = read_layout(path)
+            try:
+                self.layout, self.cell = read_layout(path)
+            except LayoutError as error:
+                raise TechError(str(error)) from None
             self.name = self.cell.name
             self.subcircuit = read_subcircuit(path.with_suffix(".spice"), self.name)
             self.devices = []

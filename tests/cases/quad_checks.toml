@@ -69,4 +69,3 @@ name  = "out_p_paths_traded"
 edit  = "trade"
 dx    = 0.006
 finds = "crossing: out_n has"
-miss  = "lengths are compared as whole-net totals, so one path longer by as much as the other is shorter is not seen"
