@@ -19,7 +19,13 @@ ResArray and CapArray are the passive primitives of jalon-chop. ResArray draws t
 
 The units are identical res_high_po bodies of W by L, standing side by side in one row at a pitch of W plus 0.48 um (poly.9). Each unit has a poly head at both ends with contact slots of 0.19 by 2.0 um (licon.1b, licon.1c). The 66/13 marker covers the body exactly, so the L that Magic extracts is the drawn L. The shortest legal L is 0.51 um, because Magic holds its body, 0.16 um shorter than the marker, to the 0.35 um of P+ poly.1a.
 
-The ratio gives the unit count of each group, and ``units`` is the total of active units, a multiple of the ratio's sum. The groups are interleaved as a palindrome, so that with at most one group of odd count every group's centroid lies on the row centre. Two groups of odd count, such as the 1:49 of the block's divider, cannot both sit on the centre of one row, and each is then off by half a pitch divided by its count. Each group is connected in series, alternating ends, or in parallel, by ``connect``. ``dummies`` units at each row end have both heads tied to the body. A ptap ring around the row is the body.
+The ratio gives the unit count of each group, and ``units`` is the total of active units, a multiple of the ratio's sum. The offset of a group is the distance of its centroid from the row centre, in pitches. In a row of even length every place lies an odd number of half pitches from the centre, so a group of odd count sits at least half a pitch divided by its count off the centre. The parity bound of a ratio is the largest of these terms over its odd groups, and it is zero in a row of odd length or where every count is even.
+
+The generator places the units in the order that gives the least centroid offset, the least value over all orders of one row of the largest group offset. It first looks for an order that puts every group on its own parity term, and otherwise for the least largest offset. The search that finds the order rules out only what its bounds prove impossible, so the offset is exact. It follows the palindrome of interleaved halves with the odd groups in the middle wherever that order qualifies, which covers every ratio with at most two odd groups, and so 11 units at 1:10 are placed as ``bbbbbabbbbb``. In the block's 1:49 divider the single unit sits 0.50 pitch off the centre and the 49 units sit 0.01 pitch off. Three or more odd groups can share the centre as well, as 9 units at 1:1:1 do.
+
+A ratio whose least centroid offset exceeds its parity bound has no common-centroid order in one row, and the generator refuses it with one line that gives both figures. Examples are 1:1:1 with 3 units (1.00 pitch where the counts allow 0.00), 1:1:3 with 5 units (1.00 against 0.00) and 1:1:1:1 with 4 units (1.50 against 0.50). The same ratios with 9, 15 and 8 units are drawn.
+
+Each group is connected in series, alternating ends, or in parallel, by ``connect``. ``dummies`` units at each row end have both heads tied to the body. A ptap ring around the row is the body.
 
 The generator writes two markers on the kit's text layer (83/44), ``ratio A:B`` as given and ``connect WORD`` with one word or one word per group.
 
@@ -75,7 +81,7 @@ tied         a shorted resistor unit stands between active units, or a shorted c
 open         a group ends on a net that carries no port label
 connect      a resistor group is neither one series chain nor one parallel set, or differs from the marker
 ratio        the unit counts of the groups, in port order, differ from the marked ratio
-centroid     a resistor group sits off the row centre by more than 5 nm (half a pitch for two odd groups), or two capacitor groups differ by more than 5 nm in x or y when ``centroid`` is marked
+centroid     a resistor group sits off the row centre by more than the least offset its row's counts allow plus 5 nm, the counts of a row have no common-centroid order, or two capacitor groups differ by more than 5 nm in x or y when ``centroid`` is marked
 ===========  ===================================================================================
 
 5 Measurement

@@ -111,6 +111,44 @@ def test_two_odd_groups_may_sit_half_a_pitch_off():
     assert resistor_findings(resistor_row(centred), ratio_markers("1:49")) == []
 
 
+# Cases of the least offset one row allows: the old palindrome of three odd groups, and the
+# 3:5 order of the probes, in both orders of the groups.
+
+@pytest.mark.parametrize("order, ratio", [
+    ("bacbcacba", "1:1:1"),
+    ("abbbaabb", "3:5"),
+    ("baaabbaa", "5:3"),
+])
+def test_odd_groups_held_to_the_least_offset(order, ratio):
+    findings = resistor_findings(resistor_row(order), ratio_markers(ratio))
+    assert any(f.startswith("centroid:") and "where the counts allow" in f for f in findings), findings
+
+
+@pytest.mark.parametrize("order, ratio", [
+    ("bacacbcba", "1:1:1"),
+    ("bababbab", "3:5"),
+    ("ababaaba", "5:3"),
+])
+def test_odd_groups_at_the_least_offset_pass(order, ratio):
+    assert resistor_findings(resistor_row(order), ratio_markers(ratio)) == []
+
+
+@pytest.mark.parametrize("shift, clean", [(-0.004, True), (-0.006, False)])
+def test_single_unit_just_past_half_a_pitch(shift, clean):
+    # 1:49 allows half a pitch to the single unit, and the tolerance beyond it
+    row = resistor_row("b" * 24 + "a" + "b" * 25)
+    unit = next(r for r in row if r.ends == ("pa", "na"))
+    unit.x += shift
+    findings = resistor_findings(row, ratio_markers("1:49"))
+    assert (findings == []) == clean, findings
+
+
+@pytest.mark.parametrize("order, ratio", [("abc", "1:1:1"), ("abcd", "1:1:1:1"), ("abccc", "1:1:3")])
+def test_counts_without_a_common_centroid_order_fail(order, ratio):
+    findings = resistor_findings(resistor_row(order), ratio_markers(ratio))
+    assert any("has no common-centroid order in one row" in f for f in findings), findings
+
+
 # ------------------------------------------------------------------------------
 # capacitor grids built from unit records
 # ------------------------------------------------------------------------------

@@ -15,7 +15,8 @@ from jalon.cli import main
 from jalon.prim import ChopperQuad
 from jalon.tech import TechError
 
-CASES = tomllib.loads((Path(__file__).parent / "cases" / "quad_checks.toml").read_text())["case"]
+TABLE = tomllib.loads((Path(__file__).parent / "cases" / "quad_checks.toml").read_text())
+CASES = TABLE["case"]
 
 
 def example():
@@ -28,7 +29,7 @@ def marks(case):
 
 @pytest.mark.parametrize("case", [pytest.param(c, marks=marks(c), id=c["name"]) for c in CASES])
 def test_case(case, tmp_path):
-    quad = example()
+    quad = ChopperQuad(**TABLE["cells"][case.get("cell", "example")])
     path = tmp_path / "quad.gds"
     quad.gds(path)
     quad_edits.apply(quad, path, case)

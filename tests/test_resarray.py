@@ -2,10 +2,13 @@
 # test_resarray.py    ResArray placement, input checks and subcircuit
 # ==============================================================================
 
+from fractions import Fraction
+
 import pytest
 
 from jalon.prim import ResArray
-from jalon.prim.resarray import centroids, interleave
+from jalon.prim.ratio import least_offset_order
+from jalon.prim.resarray import centroids
 from jalon.tech import LAYERS, TechError
 
 
@@ -33,25 +36,31 @@ def chain(devices, start, stop):
 # ------------------------------------------------------------------------------
 
 def test_one_to_ten_is_centred():
-    order = interleave([1, 10])
+    order = ResArray().order
     assert "".join("ab"[g] for g in order) == "bbbbbabbbbb"
     assert centroids(order, 2) == [0.0, 0.0]
 
 
-@pytest.mark.parametrize("counts", [[2, 6], [6, 2], [10, 1], [1, 10], [4, 2, 6]])
+@pytest.mark.parametrize("counts", [[2, 6], [6, 2], [10, 1], [1, 10], [4, 2, 6], [3, 3, 3], [1, 3, 5]])
 def test_unequal_groups_share_the_centre(counts):
-    order = interleave(counts)
+    order, offset = least_offset_order(counts)
     assert [order.count(g) for g in range(len(counts))] == counts
+    assert offset == 0
     assert all(abs(c) < 1e-9 for c in centroids(order, len(counts)))
 
 
-@pytest.mark.parametrize("counts", [[1, 3], [3, 1], [1, 49], [1, 1]])
-def test_two_odd_groups_sit_within_half_a_pitch(counts):
-    order = interleave(counts)
+@pytest.mark.parametrize("counts", [[1, 3], [3, 1], [1, 49], [1, 1], [3, 5], [5, 3], [1, 1, 98], [3, 3, 3, 3]])
+def test_odd_groups_of_an_even_row_sit_on_their_parity_bound(counts):
+    order, offset = least_offset_order(counts)
     offsets = centroids(order, len(counts))
     assert [order.count(g) for g in range(len(counts))] == counts
-    assert all(abs(c) <= 0.5 + 1e-9 for c in offsets)
-    assert all(abs(abs(c) - 0.5 / n) < 1e-9 for c, n in zip(offsets, counts))
+    assert offset == max(Fraction(1, 2 * n) for n in counts if n % 2)
+    assert all(abs(abs(c) - (0.5 / n if n % 2 else 0.0)) < 1e-9 for c, n in zip(offsets, counts))
+
+
+def test_nine_units_at_one_to_one_to_one_share_the_centre():
+    order = ResArray(units=9, ratio="1:1:1", w=1.0, l=2.0).order
+    assert all(abs(c) < 1e-9 for c in centroids(order, 3))
 
 
 # ------------------------------------------------------------------------------
@@ -69,6 +78,9 @@ def test_two_odd_groups_sit_within_half_a_pitch(counts):
     ({"connect": "serial"}, "connect"),
     ({"connect": "series:parallel:series"}, "connect"),
     ({"ratio": "1:x"}, "ratio"),
+    ({"units": 3, "ratio": "1:1:1"}, "no common-centroid order in one row"),
+    ({"units": 4, "ratio": "1:1:1:1"}, "no common-centroid order in one row"),
+    ({"units": 5, "ratio": "1:1:3"}, "no common-centroid order in one row"),
 ])
 def test_bad_input_raises(kwargs, words):
     with pytest.raises(TechError, match=words):

@@ -4,6 +4,7 @@
 
 from collections import defaultdict
 
+from ..prim.ratio import has_common_centroid, least_offset
 from .measures import EPSILON, TOLERANCE, centre_of, centroid_findings, end_runs, most_common, reduced, size_findings
 
 
@@ -103,6 +104,8 @@ def resistor_groups(resistors):
 
 
 def resistor_centroid_findings(rows, groups):
+    # Each group's centroid is held to the least offset that one row allows for the counts,
+    # which is zero for at most one odd group and grows as the parity of the places demands.
     findings = []
     for number, row in enumerate(rows, start=1):
         active = [r for r in row if not r.tied]
@@ -112,14 +115,17 @@ def resistor_centroid_findings(rows, groups):
         pitch = most_common([b.position - a.position for a, b in zip(row, row[1:])])
         here = [(ends, [r for r in units if r in active]) for ends, _, units in groups]
         here = [(ends, units) for ends, units in here if units]
-        odd = sum(len(units) % 2 for _, units in here)
+        counts = [len(units) for _, units in here]
+        if not has_common_centroid(counts):
+            listing = ", ".join(f"{' to '.join(ends)} {len(units)}" for ends, units in here)
+            findings.append(f"centroid: resistor row {number} ({listing}) has no common-centroid order in one row")
+        allowed = TOLERANCE + float(least_offset(counts)) * pitch
         for ends, units in here:
             offset = sum(r.position for r in units) / len(units) - centre
-            # two groups of odd count can't both sit on the centre of one row
-            allowed = TOLERANCE + (pitch / 2 if odd > 1 and len(units) % 2 else 0)
             if abs(offset) > allowed + EPSILON:
                 findings.append(f"centroid: resistor group {' to '.join(ends)} in row {number} sits "
-                                f"{offset * 1000:.1f} nm from the row's centre")
+                                f"{offset * 1000:.1f} nm from the row's centre, where the counts allow "
+                                f"{(allowed - TOLERANCE) * 1000:.1f} nm")
     return findings
 
 

@@ -6,7 +6,7 @@ from ..draw import Canvas, cut_positions, via1_pad
 from ..spice import Subcircuit
 from ..tech import RULES, TechError, resistor, snap
 from .base import Primitive
-from .ratio import GROUPS, parse_ratio, spread
+from .ratio import GROUPS, least_offset_order, parity_bound, parse_ratio
 
 CONNECTIONS = ("series", "parallel")
 
@@ -20,24 +20,6 @@ RING      = 0.41    # ptap ring width, one licon with licon.7 on both sides
 # ------------------------------------------------------------------------------
 # unit order
 # ------------------------------------------------------------------------------
-
-def interleave(counts):
-    """Group index of each active unit, left to right, mirrored about the row centre."""
-    half = spread([count // 2 for count in counts])
-
-    # Every group of odd count needs a unit on the centre. With one such group the row is a
-    # palindrome and every centroid lies on the centre. With two, the middle units sit side by
-    # side half a pitch off the centre, so each of those centroids is 0.5 / count pitch off, the
-    # least a single row allows. With three or four, the smallest groups take the inner places.
-    odd = sorted((i for i, count in enumerate(counts) if count % 2), key=lambda i: (counts[i], i))
-    centre = []
-    for k, group in enumerate(odd):
-        if k % 2 == len(odd) % 2:
-            centre.insert(0, group)
-        else:
-            centre.append(group)
-    return half + centre + half[::-1]
-
 
 def centroids(order, groups):
     """Centroid of each group, in pitches from the row centre."""
@@ -77,6 +59,12 @@ class ResArray(Primitive):
         total = sum(self.ratio)
         if units % total:
             raise TechError(f"ratio {ratio} needs units in multiples of {total}, got {units}")
+        counts = [part * units // total for part in self.ratio]
+        self.order, offset = least_offset_order(counts)
+        allowed = parity_bound(counts)
+        if offset > allowed:
+            raise TechError(f"ratio {ratio} with {units} units has no common-centroid order in one row: the least "
+                            f"centroid offset is {float(offset):.2f} pitch where the unit counts allow {float(allowed):.2f}")
         if w <= 0 or l <= 0:
             raise TechError(f"width and length must be positive, got w={w} l={l}")
         if snap(w) != w or snap(l) != l:
@@ -110,7 +98,7 @@ class ResArray(Primitive):
 
     def plan(self):
         """Group of each place in the row, its (top, bottom) nets, and the units in netlist order."""
-        slots = [None] * self.dummies + interleave(self.counts) + [None] * self.dummies
+        slots = [None] * self.dummies + list(self.order) + [None] * self.dummies
         ends = [("b", "b")] * len(slots)
         units = []
         for group, letter in enumerate(self.groups):

@@ -2,10 +2,45 @@
 # quad_checks.toml    edited quads and what the checker must find
 # ==============================================================================
 
-# Each case draws the example quad (nfet_01v8, 1/0.15 um, one finger, half
-# dummies), applies one edit to its GDS and runs the checker. An empty finds
+# Each case draws one of the quads below (the example quad unless it names
+# another), applies one edit to its GDS and runs the checker. An empty finds
 # means the edited quad must pass; finds is matched as words within a finding.
 # A case with a miss is a known weakness of the check, kept as an expected failure.
+
+[cells.example]
+dev          = "nfet_01v8"
+w            = 1
+l            = 0.15
+fingers      = 1
+half_dummies = true
+
+[cells.plain]
+dev          = "nfet_01v8"
+w            = 1
+l            = 0.15
+fingers      = 1
+half_dummies = false
+
+[cells.pfet]
+dev          = "pfet_01v8_lvt"
+w            = 2
+l            = 1
+fingers      = 4
+half_dummies = true
+
+[cells.pfet_plain]
+dev          = "pfet_01v8_lvt"
+w            = 2
+l            = 1
+fingers      = 4
+half_dummies = false
+
+[cells.lvt]
+dev          = "nfet_01v8_lvt"
+w            = 0.75
+l            = 0.35
+fingers      = 1
+half_dummies = true
 
 [[case]]
 name  = "clean"
@@ -69,3 +104,369 @@ name  = "out_p_paths_traded"
 edit  = "trade"
 dx    = 0.006
 finds = "crossing: out_n has"
+
+[[case]]
+name  = "out_n_paths_traded"
+edit  = "trade"
+net   = "out_n"
+dx    = 0.006
+finds = "crossing: out_n has"
+
+[[case]]
+name  = "out_p_paths_traded_4nm"
+edit  = "trade"
+dx    = 0.004
+finds = ""
+
+# One via of a crossing route removed. The landing of a met2 riser on its met2
+# bus is the one via whose loss leaves the net whole, and its twin then differs.
+
+[[case]]
+name  = "pfet_out_p_first_landing_via_removed"
+cell  = "pfet"
+edit  = "remove_via"
+net   = "out_p"
+via   = "first_landing"
+finds = "differs from the mirror"
+
+[[case]]
+name  = "pfet_out_p_first_corner_via_removed"
+cell  = "pfet"
+edit  = "remove_via"
+net   = "out_p"
+via   = "first_corner"
+finds = "open: port net out_p falls into two pieces"
+
+[[case]]
+name  = "pfet_out_p_jog_via_removed"
+cell  = "pfet"
+edit  = "remove_via"
+net   = "out_p"
+via   = "jog"
+finds = "open: port net out_p falls into two pieces"
+
+[[case]]
+name  = "pfet_out_p_second_corner_via_removed"
+cell  = "pfet"
+edit  = "remove_via"
+net   = "out_p"
+via   = "second_corner"
+finds = "open: port net out_p falls into two pieces"
+
+[[case]]
+name  = "pfet_out_p_second_landing_via_removed"
+cell  = "pfet"
+edit  = "remove_via"
+net   = "out_p"
+via   = "second_landing"
+finds = "open: port net out_p falls into two pieces"
+
+[[case]]
+name  = "pfet_out_n_first_landing_via_removed"
+cell  = "pfet"
+edit  = "remove_via"
+net   = "out_n"
+via   = "first_landing"
+finds = "open: port net out_n falls into two pieces"
+
+[[case]]
+name  = "pfet_out_n_first_corner_via_removed"
+cell  = "pfet"
+edit  = "remove_via"
+net   = "out_n"
+via   = "first_corner"
+finds = "open: port net out_n falls into two pieces"
+
+[[case]]
+name  = "pfet_out_n_jog_via_removed"
+cell  = "pfet"
+edit  = "remove_via"
+net   = "out_n"
+via   = "jog"
+finds = "open: port net out_n falls into two pieces"
+
+[[case]]
+name  = "pfet_out_n_second_corner_via_removed"
+cell  = "pfet"
+edit  = "remove_via"
+net   = "out_n"
+via   = "second_corner"
+finds = "open: port net out_n falls into two pieces"
+
+[[case]]
+name  = "pfet_out_n_second_landing_via_removed"
+cell  = "pfet"
+edit  = "remove_via"
+net   = "out_n"
+via   = "second_landing"
+finds = "differs from the mirror"
+
+[[case]]
+name  = "pfet_plain_out_p_first_landing_via_removed"
+cell  = "pfet_plain"
+edit  = "remove_via"
+net   = "out_p"
+via   = "first_landing"
+finds = "differs from the mirror"
+
+[[case]]
+name  = "pfet_plain_out_p_first_corner_via_removed"
+cell  = "pfet_plain"
+edit  = "remove_via"
+net   = "out_p"
+via   = "first_corner"
+finds = "open: port net out_p falls into two pieces"
+
+[[case]]
+name  = "pfet_plain_out_p_jog_via_removed"
+cell  = "pfet_plain"
+edit  = "remove_via"
+net   = "out_p"
+via   = "jog"
+finds = "open: port net out_p falls into two pieces"
+
+[[case]]
+name  = "pfet_plain_out_p_second_corner_via_removed"
+cell  = "pfet_plain"
+edit  = "remove_via"
+net   = "out_p"
+via   = "second_corner"
+finds = "open: port net out_p falls into two pieces"
+
+[[case]]
+name  = "pfet_plain_out_p_second_landing_via_removed"
+cell  = "pfet_plain"
+edit  = "remove_via"
+net   = "out_p"
+via   = "second_landing"
+finds = "open: port net out_p falls into two pieces"
+
+[[case]]
+name  = "pfet_plain_out_n_first_landing_via_removed"
+cell  = "pfet_plain"
+edit  = "remove_via"
+net   = "out_n"
+via   = "first_landing"
+finds = "open: port net out_n falls into two pieces"
+
+[[case]]
+name  = "pfet_plain_out_n_first_corner_via_removed"
+cell  = "pfet_plain"
+edit  = "remove_via"
+net   = "out_n"
+via   = "first_corner"
+finds = "open: port net out_n falls into two pieces"
+
+[[case]]
+name  = "pfet_plain_out_n_jog_via_removed"
+cell  = "pfet_plain"
+edit  = "remove_via"
+net   = "out_n"
+via   = "jog"
+finds = "open: port net out_n falls into two pieces"
+
+[[case]]
+name  = "pfet_plain_out_n_second_corner_via_removed"
+cell  = "pfet_plain"
+edit  = "remove_via"
+net   = "out_n"
+via   = "second_corner"
+finds = "open: port net out_n falls into two pieces"
+
+[[case]]
+name  = "pfet_plain_out_n_second_landing_via_removed"
+cell  = "pfet_plain"
+edit  = "remove_via"
+net   = "out_n"
+via   = "second_landing"
+finds = "differs from the mirror"
+
+[[case]]
+name  = "example_out_p_first_landing_via_removed"
+cell  = "example"
+edit  = "remove_via"
+net   = "out_p"
+via   = "first_landing"
+finds = "differs from the mirror"
+
+[[case]]
+name  = "example_out_p_first_corner_via_removed"
+cell  = "example"
+edit  = "remove_via"
+net   = "out_p"
+via   = "first_corner"
+finds = "open: port net out_p falls into two pieces"
+
+[[case]]
+name  = "example_out_p_jog_via_removed"
+cell  = "example"
+edit  = "remove_via"
+net   = "out_p"
+via   = "jog"
+finds = "open: port net out_p falls into two pieces"
+
+[[case]]
+name  = "example_out_p_second_corner_via_removed"
+cell  = "example"
+edit  = "remove_via"
+net   = "out_p"
+via   = "second_corner"
+finds = "open: port net out_p falls into two pieces"
+
+[[case]]
+name  = "example_out_p_second_landing_via_removed"
+cell  = "example"
+edit  = "remove_via"
+net   = "out_p"
+via   = "second_landing"
+finds = "open: port net out_p falls into two pieces"
+
+[[case]]
+name  = "example_out_n_first_landing_via_removed"
+cell  = "example"
+edit  = "remove_via"
+net   = "out_n"
+via   = "first_landing"
+finds = "open: port net out_n falls into two pieces"
+
+[[case]]
+name  = "example_out_n_first_corner_via_removed"
+cell  = "example"
+edit  = "remove_via"
+net   = "out_n"
+via   = "first_corner"
+finds = "open: port net out_n falls into two pieces"
+
+[[case]]
+name  = "example_out_n_jog_via_removed"
+cell  = "example"
+edit  = "remove_via"
+net   = "out_n"
+via   = "jog"
+finds = "open: port net out_n falls into two pieces"
+
+[[case]]
+name  = "example_out_n_second_corner_via_removed"
+cell  = "example"
+edit  = "remove_via"
+net   = "out_n"
+via   = "second_corner"
+finds = "open: port net out_n falls into two pieces"
+
+[[case]]
+name  = "example_out_n_second_landing_via_removed"
+cell  = "example"
+edit  = "remove_via"
+net   = "out_n"
+via   = "second_landing"
+finds = "differs from the mirror"
+
+[[case]]
+name  = "plain_out_p_first_landing_via_removed"
+cell  = "plain"
+edit  = "remove_via"
+net   = "out_p"
+via   = "first_landing"
+finds = "differs from the mirror"
+
+[[case]]
+name  = "plain_out_p_first_corner_via_removed"
+cell  = "plain"
+edit  = "remove_via"
+net   = "out_p"
+via   = "first_corner"
+finds = "open: port net out_p falls into two pieces"
+
+[[case]]
+name  = "plain_out_p_jog_via_removed"
+cell  = "plain"
+edit  = "remove_via"
+net   = "out_p"
+via   = "jog"
+finds = "open: port net out_p falls into two pieces"
+
+[[case]]
+name  = "plain_out_p_second_corner_via_removed"
+cell  = "plain"
+edit  = "remove_via"
+net   = "out_p"
+via   = "second_corner"
+finds = "open: port net out_p falls into two pieces"
+
+[[case]]
+name  = "plain_out_p_second_landing_via_removed"
+cell  = "plain"
+edit  = "remove_via"
+net   = "out_p"
+via   = "second_landing"
+finds = "open: port net out_p falls into two pieces"
+
+[[case]]
+name  = "plain_out_n_first_landing_via_removed"
+cell  = "plain"
+edit  = "remove_via"
+net   = "out_n"
+via   = "first_landing"
+finds = "open: port net out_n falls into two pieces"
+
+[[case]]
+name  = "plain_out_n_first_corner_via_removed"
+cell  = "plain"
+edit  = "remove_via"
+net   = "out_n"
+via   = "first_corner"
+finds = "open: port net out_n falls into two pieces"
+
+[[case]]
+name  = "plain_out_n_jog_via_removed"
+cell  = "plain"
+edit  = "remove_via"
+net   = "out_n"
+via   = "jog"
+finds = "open: port net out_n falls into two pieces"
+
+[[case]]
+name  = "plain_out_n_second_corner_via_removed"
+cell  = "plain"
+edit  = "remove_via"
+net   = "out_n"
+via   = "second_corner"
+finds = "open: port net out_n falls into two pieces"
+
+[[case]]
+name  = "plain_out_n_second_landing_via_removed"
+cell  = "plain"
+edit  = "remove_via"
+net   = "out_n"
+via   = "second_landing"
+finds = "differs from the mirror"
+
+# One switch deleted with the diffusion under it.
+
+[[case]]
+name   = "lvt_s1_deleted"
+cell   = "lvt"
+edit   = "delete_switch"
+switch = "s1"
+finds  = "holds 3 switches, not 4"
+
+[[case]]
+name   = "lvt_s2_deleted"
+cell   = "lvt"
+edit   = "delete_switch"
+switch = "s2"
+finds  = "holds 3 switches, not 4"
+
+[[case]]
+name   = "lvt_s3_deleted"
+cell   = "lvt"
+edit   = "delete_switch"
+switch = "s3"
+finds  = "holds 3 switches, not 4"
+
+[[case]]
+name   = "lvt_s4_deleted"
+cell   = "lvt"
+edit   = "delete_switch"
+switch = "s4"
+finds  = "holds 3 switches, not 4"
