@@ -404,6 +404,8 @@ def test_generated_ratio_other_than_marked_fails(tmp_path):
     ["prim", "resarray", "--w", "0"],
     ["prim", "resarray", "--l", "-32"],
     ["prim", "resarray", "--dev", "nokit_res"],
+    ["prim", "resarray", "--dummies", "0"],
+    ["prim", "resarray", "--units", "3", "--ratio", "1:1:1"],
     ["prim", "caparray", "--count", "7"],
     ["prim", "caparray", "--unit", "0x10"],
     ["prim", "caparray", "--unit", "ten"],

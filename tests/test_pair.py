@@ -24,7 +24,7 @@ def parse(text):
     return head.split()[2:], devices
 
 
-@pytest.mark.parametrize("pattern, dummies", [("AB", 1), ("ABBA", 2), ("ABBA/BAAB", 1)])
+@pytest.mark.parametrize("pattern, dummies", [("ABBA", 1), ("ABBA", 2), ("ABBA/BAAB", 1)])
 def test_subcircuit_matches_drawing(pattern, dummies, tmp_path):
     pair = DiffPair("nfet_01v8_lvt", 2, 0.5, 8, pattern, dummies)
     pair.gds(tmp_path / "pair.gds")
@@ -46,8 +46,14 @@ def test_subcircuit_matches_drawing(pattern, dummies, tmp_path):
     assert dummies_written == sum(1 for g in gates if g.tied) == 2 * dummies * rows
 
 
+class AlternatingPair(DiffPair):
+    # the AB order that the generator refuses, drawn here only to show what the check says
+    def unit_rows(self):
+        return ["AB" * (self.fingers // 2)]
+
+
 def test_ab_is_not_common_centroid(tmp_path):
-    pair = DiffPair("nfet_01v8", 1, 0.15, 4, "AB", 1)
+    pair = AlternatingPair("nfet_01v8", 1, 0.15, 4, "ABBA", 1)
     findings = pair.check()
     assert any(f.startswith("centroid") for f in findings)
 
@@ -63,7 +69,10 @@ def test_two_row_pair_is_clean():
     ({"w": -1}, "positive"),
     ({"w": 0.3}, "needs w"),
     ({"pattern": "BA"}, "unknown pattern"),
-    ({"dummies": -1}, "negative"),
+    ({"dummies": -1}, "at least 1"),
+    ({"pattern": "AB"}, "pattern AB puts the centroids of A and B one unit apart"),
+    ({"dummies": 0}, "the check asks for a dummy gate at each row end"),
+    ({"dummies": 1.5}, "whole number"),
 ])
 def test_bad_input(kwargs, words):
     with pytest.raises(TechError, match=words):
@@ -75,6 +84,8 @@ def test_bad_input(kwargs, words):
     ["--fingers", "7"],
     ["--w", "-4"],
     ["--fingers", "eight"],
+    ["--pattern", "AB"],
+    ["--dummies", "0"],
 ])
 def test_prim_command_rejects(argv, tmp_path, capsys):
     assert main(["prim", "pair", "-o", str(tmp_path), *argv]) == 2
@@ -114,7 +125,7 @@ def test_ratio_subcircuit_matches_drawing(ratio, fingers, counts, tmp_path):
     ({"ratio": "2:x"}, "ratio must read"),
     ({"ratio": "2:0"}, "at least 1"),
     ({"ratio": "1:1:1:1:1"}, "at most"),
-    ({"ratio": "2:1", "pattern": "AB"}, "needs pattern ABBA"),
+    ({"ratio": "2:1", "pattern": "ABBA/BAAB"}, "needs pattern ABBA"),
     ({"ratio": "1:1:1", "fingers": 2}, "odd unit count"),
 ])
 def test_bad_ratio(kwargs, words):

@@ -74,6 +74,7 @@ def test_nine_units_at_one_to_one_to_one_share_the_centre():
     ({"w": -1.0}, "positive"),
     ({"l": 32.002}, "grid"),
     ({"dummies": -1}, "dummies"),
+    ({"dummies": 0}, "the check asks for a dummy unit at each row end"),
     ({"dev": "nokit_res"}, "unknown device"),
     ({"connect": "serial"}, "connect"),
     ({"connect": "series:parallel:series"}, "connect"),

@@ -8,13 +8,16 @@ from .base import Primitive
 from .ratio import GROUPS, parse_ratio, spread
 from ..tech import RULES, TechError, device, snap
 
-PATTERNS = ("AB", "ABBA", "ABBA/BAAB")
+PATTERNS = ("ABBA", "ABBA/BAAB")
 
 
 class DiffPair(Primitive):
     def __init__(self, dev="nfet_01v8", w=4.0, l=1.0, fingers=8, pattern="ABBA", dummies=2, name="pair",
                  ratio=None):
         self.device = device(dev)
+        if pattern == "AB":
+            raise TechError("pattern AB puts the centroids of A and B one unit apart, and the check holds them "
+                            "within 5 nm; draw ABBA or ABBA/BAAB")
         if pattern not in PATTERNS:
             raise TechError(f"unknown pattern '{pattern}' (known: {', '.join(PATTERNS)})")
         self.ratio = parse_ratio(ratio)
@@ -33,10 +36,11 @@ class DiffPair(Primitive):
             if len(odd) > 1:
                 raise TechError(f"ratio {ratio} with {fingers} fingers for each part leaves groups {', '.join(odd)} "
                                 f"with an odd unit count, and only one can sit at the centre")
-        elif pattern != "AB" and fingers % 4:
+        elif fingers % 4:
             raise TechError(f"pattern {pattern} needs fingers in multiples of 4, got {fingers}")
-        if dummies < 0:
-            raise TechError(f"dummies must not be negative, got {dummies}")
+        if not isinstance(dummies, int) or isinstance(dummies, bool) or dummies < 1:
+            raise TechError(f"dummies must be a whole number of at least 1, since the check asks for a dummy gate "
+                            f"at each row end, got {dummies}")
         self.dev, self.w, self.l = dev, float(w), float(l)
         self.fingers, self.pattern, self.dummies, self.name = fingers, pattern, dummies, name
         self._canvas = None
@@ -63,8 +67,6 @@ class DiffPair(Primitive):
             centre = [i for i, count in enumerate(counts) if count % 2]
             order = half + centre + half[::-1]
             return ["".join(GROUPS[i].upper() for i in order)]
-        if self.pattern == "AB":
-            return ["AB" * units]
         if self.pattern == "ABBA":
             return ["ABBA" * (units // 2)]
         per_row = units // 2
@@ -77,8 +79,7 @@ class DiffPair(Primitive):
         for _ in range(self.dummies):
             gates.append("s")
             strips.append("s")
-        if self.dummies:
-            groups.append((0, self.dummies - 1))
+        groups.append((0, self.dummies - 1))
         for unit in units:
             net = "g" + unit.lower()
             drain = "d" + unit.lower()
@@ -90,8 +91,7 @@ class DiffPair(Primitive):
         for _ in range(self.dummies):
             gates.append("s")
             strips.append("s")
-        if self.dummies:
-            groups.append((start, start + self.dummies - 1))
+        groups.append((start, start + self.dummies - 1))
         return Row(gates, strips, groups)
 
     # --------------------------------------------------------------------------

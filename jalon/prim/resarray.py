@@ -71,8 +71,9 @@ class ResArray(Primitive):
             raise TechError(f"w and l must lie on the {RULES['grid']} um grid, got w={w} l={l}")
         if w < self.device.min_w or l < self.device.min_l:
             raise TechError(f"{dev} needs w >= {self.device.min_w} and l >= {self.device.min_l}, got w={w} l={l}")
-        if not isinstance(dummies, int) or isinstance(dummies, bool) or dummies < 0:
-            raise TechError(f"dummies must be a whole number, not negative, got {dummies}")
+        if not isinstance(dummies, int) or isinstance(dummies, bool) or dummies < 1:
+            raise TechError(f"dummies must be a whole number of at least 1, since the check asks for a dummy unit "
+                            f"at each row end, got {dummies}")
         self.connections = parse_connect(connect, len(self.ratio))
         self.ratio_text, self.connect_text = str(ratio), str(connect)
         self.dev, self.units, self.w, self.l = dev, units, float(w), float(l)
@@ -155,12 +156,11 @@ class ResArray(Primitive):
         self._ring(canvas, outer_left, bottom - RING, outer_right, top + RING)
 
         # dummies tied to the ring through li
-        if self.dummies:
-            for end in (0, 1):
-                last = heads[self.dummies - 1][end]
-                first = heads[len(slots) - self.dummies][end]
-                canvas.box("li", outer_left, last[1], last[2], last[3])
-                canvas.box("li", first[0], first[1], outer_right, first[3])
+        for end in (0, 1):
+            last = heads[self.dummies - 1][end]
+            first = heads[len(slots) - self.dummies][end]
+            canvas.box("li", outer_left, last[1], last[2], last[3])
+            canvas.box("li", first[0], first[1], outer_right, first[3])
 
         # rpm, npc and psdm
         poly_box = (lefts[0], -head, lefts[-1] + w, l + head)
