@@ -57,6 +57,36 @@ def ring_findings(path, **options):
     return [f for f in check_gds(path, **options) if f.startswith("ring")]
 
 
+def add_li(path, *boxes):
+    layout = kdb.Layout()
+    layout.read(str(path))
+    shapes = layout.top_cell().shapes(layout.layer(*LAYERS["li"]))
+    for box in boxes:
+        shapes.insert(kdb.Box(*box))
+    layout.write(str(path))
+
+
+def test_li_reaching_in_over_a_device_passes(tmp_path):
+    # a tie from the ring onto the device's edge, as a resistor array's dummy ties are drawn
+    path = drawn_ring(tmp_path / "ringed.gds")
+    add_li(path, (-3000, 420, -900, 600))
+    assert ring_findings(path) == []
+
+
+def test_li_bridging_the_ring_passes(tmp_path):
+    path = drawn_ring(tmp_path / "ringed.gds")
+    add_li(path, (-3000, 1500, 3000, 1700))
+    assert ring_findings(path) == []
+
+
+def test_li_gap_beside_a_tie_fails(tmp_path):
+    path = drawn_ring(tmp_path / "ringed.gds")
+    add_li(path, (-3000, 1500, -2000, 1700))
+    cut(path, -3410, 1300, -3000, 1305, layers=("li",))
+    findings = ring_findings(path)
+    assert findings and all(f.startswith("ring open: the ring's li") for f in findings), findings
+
+
 def test_closed_ring_passes(tmp_path):
     assert ring_findings(drawn_ring(tmp_path / "ringed.gds")) == []
 
@@ -189,6 +219,14 @@ def test_ring_command_writes_the_ringed_pair(tmp_path, capsys):
     spice = (tmp_path / "pair_ring.spice").read_text()
     assert ".subckt pair_ring da db ga gb s b" in spice
     assert "pair_ring: check clean" in capsys.readouterr().out
+
+
+def test_resistor_array_with_its_own_ring_passes_when_asked(tmp_path, capsys):
+    # its dummy ties reach in from the ring over the dummy bodies
+    assert main(["prim", "resarray", "-o", str(tmp_path)]) == 0
+    capsys.readouterr()
+    assert main(["check", str(tmp_path / "resarray.gds"), "--ring", "resarray"]) == 0
+    assert "check clean" in capsys.readouterr().out
 
 
 @pytest.mark.parametrize("argv", [

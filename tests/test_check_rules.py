@@ -42,6 +42,30 @@ def test_kit_diode_is_nothing_to_judge():
     assert main(["check", str(kit_cells()), "--cell", "sky130_fd_sc_hd__diode_2"]) == 2
 
 
+def kit_devices():
+    return Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.ref" / "sky130_fd_pr" / "gds" / "sky130_fd_pr.gds"
+
+
+BIPOLARS = [f"sky130_fd_pr__rf_npn_05v5_W{size}" for size in
+            ("1p00L1p00", "1p00L2p00", "1p00L4p00", "1p00L8p00", "2p00L2p00", "2p00L4p00", "2p00L8p00", "5p00L5p00")]
+BIPOLARS += ["sky130_fd_pr__rf_pnp_05v5_W3p40L3p40", "sky130_fd_pr__rf_pnp_05v5_W0p68L0p68"]
+
+
+@pytest.mark.parametrize("cell", BIPOLARS)
+def test_kit_bipolar_with_only_a_closed_tap_is_nothing_to_judge(cell):
+    # a closed tap that no marker and no --ring asks for runs no rule
+    with pytest.raises(CheckError, match="nothing to judge"):
+        check_gds(kit_devices(), cell=cell)
+    assert main(["check", str(kit_devices()), "--cell", cell]) == 2
+
+
+def test_kit_bipolar_asked_for_a_ring_is_judged():
+    # the kit's pnp has a closed tap and li but no met1 over it
+    cell = BIPOLARS[-2]
+    findings = check_gds(kit_devices(), cell=cell, ring=(cell,))
+    assert findings == ["ring open: the ring's met1 does not reach round the cell"], findings
+
+
 def test_metal_only_is_nothing_to_judge(tmp_path):
     layout = kdb.Layout()
     layout.dbu = 0.001
@@ -77,6 +101,7 @@ def with_markers(tmp_path, texts):
     (["ratio"], "unreadable marker"),
     (["ratio 2:0"], "zero part"),
     (["ratio 2:1", "ratio 2:1"], "more than one"),
+    (["quad 4"], "unreadable marker"),
 ])
 def test_garbled_marker_is_an_error(tmp_path, texts, words):
     path = with_markers(tmp_path, texts)
@@ -161,3 +186,19 @@ def test_make_draws_nothing_on_stdcell_layer(tmp_path):
                 continue
             for shape in layout.top_cell().begin_shapes_rec(index):
                 assert shape.shape().is_text(), f"{path.name}: a shape on {name} {LAYERS[name]}"
+
+
+# ------------------------------------------------------------------------------
+# port nets in pieces
+# ------------------------------------------------------------------------------
+
+def test_port_label_on_two_pieces_is_an_open(tmp_path):
+    path = with_markers(tmp_path, ["ratio 2:1"])
+    layout = kdb.Layout()
+    layout.read(str(path))
+    top = layout.top_cell()
+    top.shapes(layout.layer(*LAYERS["met2"])).insert(kdb.Box(-20000, 0, -19000, 300))
+    top.shapes(layout.layer(*LAYERS["met2_label"])).insert(kdb.Text("da", -19500, 150))
+    layout.write(str(path))
+    findings = check_gds(path)
+    assert "open: port net da falls into 2 pieces that each carry its label" in findings, findings
