@@ -24,13 +24,13 @@ A ratioed array such as the tail sinks takes `--ratio`, and `--fingers` then cou
 .venv/bin/jalon prim pair --dev nfet_01v8 --w 2 --l 1 --fingers 2 --ratio 2:2:1 --name ratio221
 ```
 
-A chopper quad has four switches in one line, S1 and S3 on the left and their mirror images S4 and S2 on the right. The out_n crossing is the mirror of the out_p crossing with met1 and met2 exchanged, and a jog on each crossing makes its met1 and met2 equally long, so both nets carry the same length of each layer and the same vias. `--half-dummies` adds a dummy switch of half the fingers, rounded up, at each end of every switch row.
+A chopper quad has four switches in one line, S1 and S3 on the left and their mirror images S4 and S2 on the right. The out_n crossing is the mirror of the out_p crossing with met1 and met2 exchanged, and a jog on each crossing makes its met1 and met2 equally long, so both nets carry the same length of each layer and the same vias. The generator writes the text `quad` on the marker layer. `--half-dummies` adds a dummy switch of half the fingers, rounded up, at each end of every switch row.
 
 ```
 .venv/bin/jalon prim quad --dev nfet_01v8 --w 1 --l 0.15 --half-dummies
 ```
 
-A resistor array puts identical res_high_po units in one row, interleaved by the ratio with dummy units at both ends, and connects each group in series or in parallel. A capacitor array puts identical cap_mim_m3_1 units on one met3 bottom plate, in a common-centroid grid with `--centroid` and inside a ring of tied dummy units with `--dummies`. Both are described, with the measurement of their extracted values against the kit, in `doc/passives.rst`.
+A resistor array puts identical res_high_po units in one row, in the order of least centroid offset for the ratio, with dummy units at both ends, and connects each group in series or in parallel. A capacitor array puts identical cap_mim_m3_1 units on one met3 bottom plate, in a common-centroid grid with `--centroid` and inside a ring of tied dummy units with `--dummies`. Both are described, with the measurement of their extracted values against the kit, in `doc/passives.rst`.
 
 ```
 .venv/bin/jalon prim resarray --dev res_high_po --units 11 --ratio 1:10
@@ -44,7 +44,27 @@ A guard ring goes round the GDS of any cell, with the cell's subcircuit beside i
 .venv/bin/jalon check build/gds/pair.gds --ring pair
 ```
 
-The check reads the GDS alone. It reports ports shorted together, missing or unequal dummies, gates tied to their own source or drain away from the row ends, matched groups on one source whose finger counts differ (or break the marked ratio), matched fingers whose W or L differ by more than 5 nm, and group centroids more than 5 nm apart. In a chopper quad it reports switches that differ in finger count, W or L, and net pairs (in_p with in_n, out_p with out_n) that differ by more than 5 nm in the length of any metal, in any via count, or in how often they cross the clock lines. Length here is half the perimeter of the net's merged shapes on a layer, totalled over the whole net. In resistor and capacitor arrays it reports units whose W or L differ by more than 5 nm, missing or untied dummies, groups that end on unlabelled nets, unit counts that break the marked ratio, resistor groups that are not the marked series or parallel connection, and group centroids more than 5 nm apart. A cell that asks for a guard ring, by its marker or by `--ring CELL`, must have one whose diffusion, li and met1 each form one shape with one hole, with every device of the cell inside the hole, or the check says "ring open" or "ring missing". A layout with no gate, resistor, capacitor or ring to judge is an error, as is an unreadable file or marker.
+The check reads the GDS alone, from `jalon/check/`, one module a rule family: `extraction` (devices and nets), `rows` (transistor rows), `passives`, `ring`, `quad`, `markers` and `nets`, with `check_gds` as the entry. Nets take their names from the port labels. Each rule below reports a finding that begins with the word in the last column, and `jalon check` exits 1 on any finding.
+
+| rule | limit | finding |
+|---|---|---|
+| two port labels on one net | none | `short:` |
+| one port label on two nets, unless both pieces tap the substrate | none | `open:` |
+| a dummy gate at each end of every transistor row, equal counts at both ends, W, L and pitch of the active fingers, gate tied off | 5 nm | `dummies:` |
+| a gate tied to its own source or drain away from the row ends | none | `tied:` |
+| finger counts of the matched groups on one source, equal or in the marked ratio | exact | `counts:`, `ratio:` |
+| W and L of every matched finger, and of every resistor or capacitor unit | 5 nm | `size:` |
+| centroids of the matched groups, and of the capacitor groups under `centroid` | 5 nm | `centroid:` |
+| centroid of each resistor group from its row's centre, beyond the least offset that one row allows for the unit counts; counts with no common-centroid order | 5 nm | `centroid:` |
+| resistor dummies at both row ends, capacitor dummy ring complete and tied | none | `dummies:`, `tied:` |
+| group ends on labelled nets, resistor groups one series chain or one parallel set as marked | none | `open:`, `connect:` |
+| under the `quad` marker, exactly four switches, every switch terminal on a port net | none | `quad:`, `open:` |
+| the four switches of a quad alike in finger count, W and L | 5 nm | `switch:` |
+| each net of a quad pair against the mirror of its twin, segment by segment, met1 and met2 exchanged where the crossing exchanges them, and in total length per layer, via count per cut layer and clock crossings | 5 nm | `crossing:` |
+| a ring asked by `guard ring ptap`, `guard ring ntap` or `--ring CELL`: its tap diffusion one shape with one hole and its li and met1 over that diffusion likewise | none | `ring open:` |
+| every gate, resistor body and capm of the asked ring's cell inside its hole | none | `ring missing:` |
+
+The 5 nm limit is one grid step, and a difference of exactly that passes. A layout with no gate, resistor, capacitor, asked ring or quad marker is an error, as is an unreadable file or marker, and `jalon check` then exits 2. A closed tap alone runs no rule. The generators refuse, with one line naming the rule, every option that can only give a cell their check rejects: pattern AB, whose centroids lie one unit apart, zero dummies, and resistor ratios with no common-centroid order in one row.
 
 `jalon sensor` prints the junction signal for one percent of soil water, computed from Table I of the reference paper on the soil-moisture interface by the method of section 1 of the plan, beside the paper's 22 uV.
 
@@ -60,7 +80,7 @@ The project needs the machine's `signoff` command, with Magic, Netgen, KLayout, 
 
 | path | contents |
 |---|---|
-| `jalon/` | package: `tech.py` (layers and rules), `draw.py`, `prim/`, `check.py`, `spice.py`, `cli.py` |
+| `jalon/` | package: `tech.py` (layers and rules), `draw.py`, `gds.py` (the one GDS reader), `prim/` (one module a primitive, shared ratio helpers in `ratio.py`), `check/` (the rule families), `spice.py`, `blocks/`, `cli.py` |
 | `benches/` | ngspice decks, and `passives.py`, the measurement of the passive arrays against the kit |
 | `signoff/` | sign-off configurations, locked limits and the pending list |
 | `tests/` | pytest; `tests/cases/` own inputs, `tests/fixtures/` files taken from elsewhere, `tests/faults/` patches |
