@@ -51,7 +51,7 @@ The rows follow the review's order of severity.
      - Chopper crossings drawn as pure mirror images pass through one point on one layer and short inp to inn.
      - serious
      - The second crossing mirrors the first with met1 and met2 exchanged, equal lengths and vias off the axis, and the checker finds shared shapes.
-     - ``tests/test_quad.py`` (the pure mirror drawn as a short, crossings 6 nm longer on either net, an extra via, an extra clock crossing, one switch of four times the fingers) and LVS of ``quad`` in ``signoff/prims.toml``; per-path lengths stay open (``jalon:check-crossings``)
+     - ``tests/test_quad.py`` with ``tests/cases/quad_checks.toml`` (the pure mirror drawn as a short, crossings 6 nm longer on either net, paths traded on either net, an extra via, an extra clock crossing, one switch of four times the fingers) and LVS of ``quad`` in ``signoff/prims.toml``
    * - R6
      - Pair A at 0.59 V common mode and pair B at 0.75 V see different tail drain voltages, so k and the gain drift by up to 0.74 dB at ss_hot.
      - serious
@@ -186,12 +186,12 @@ The rows follow the review's order of severity.
      - A quad with one via of a crossing route removed, or with one switch deleted, is judged clean, and so is a crossing with one segment longer and another shorter by the same amount.
      - serious
      - The generator writes a quad marker, and the check asks for exactly four switches, one connected net for every port, and crossings equal segment by segment.
-     - open (``jalon:check-quad-open``, ``jalon:check-crossings``)
+     - the quad rules of ``jalon check`` and ``tests/cases/quad_checks.toml``: every route via removed on either net of four quads, with and without half dummies, each switch deleted, and paths traded by 6 nm on either net; the landing of every riser now has a via so that the twin is exact
    * - R33
      - The pair generator offers pattern AB and no dummies, and the resistor array draws ratios with no common-centroid order, all of which the check rejects. With two or more odd resistor groups the check allows half a pitch, although one row can do better, as 9 units at 1:1:1 put all three centroids on the centre.
      - minor
      - A generator refuses every option that its check must reject, and the least centroid offset one row allows is computed, reached by the generator and held by the check.
-     - open (``jalon:generator-refusal``, ``jalon:check-odd-centroid``)
+     - the generator cases of ``tests/test_pair.py``, ``tests/test_resarray.py`` and ``tests/test_ratio.py`` (the least offset against every order of rows up to 9 units), and the least-offset cases of ``tests/test_check_passives.py``
    * - R34
      - The two crossings of a quad are equal in length but not in extracted capacitance, with 11.20 against 11.00 fF to ground and 0.100 against 0.083 fF to ph1 at 5/0.15 um.
      - minor
