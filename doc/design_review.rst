@@ -196,7 +196,7 @@ The rows follow the review's order of severity.
      - The two crossings of a quad are equal in length but not in extracted capacitance, with 11.20 against 11.00 fF to ground and 0.100 against 0.083 fF to ph1 at 5/0.15 um.
      - minor
      - The offset budget has a line for it, and every quad is measured after extraction and held within 1 % to ground and 5 % to each clock.
-     - open (``jalon:quad-capacitance``)
+     - the quad capacitance study (``design/chopamp/study/quad_capacitance.py``), recorded in the chopper quad datasheet, section 5: after the mend of the crossing core every quad the project builds holds out_p against out_n within 0.03 % to ground and 0.00 % to each clock line after extraction
    * - R35
      - The kit's transistor model gives the input pairs a channel noise of 1.27 to 1.33 times 4kT gm, so a hand budget with textbook factors reads about 24 % below ngspice.
      - minor

@@ -8,8 +8,8 @@ from jalon.check.extraction import Extraction
 from jalon.prim.quad import ROUTE
 from jalon.tech import LAYERS
 
-# route vias of one crossing net, named along its path from the pinned switch
-VIAS = ("first_landing", "first_corner", "jog", "second_corner", "second_landing")
+# route vias of one crossing net, in the order of its path from the pinned switch
+VIAS = ("outer_corner", "core_entry", "core_middle", "core_exit", "inner_corner")
 
 
 def um(value, dbu):
@@ -17,14 +17,22 @@ def um(value, dbu):
 
 
 def tracks(layout, cell, layer):
-    # horizontal track segments: boxes of the route width longer than 1 um
+    # horizontal track segments: boxes of the route width longer than 1 um, top first, then left
     dbu = layout.dbu
     found = []
     for shape in cell.shapes(layout.layer(*LAYERS[layer])).each():
         box = shape.box
         if box is not None and abs(box.height() * dbu - ROUTE) < 1e-6 and box.width() * dbu > 1.0:
             found.append(shape)
-    return sorted(found, key=lambda s: -s.box.center().y)
+    return sorted(found, key=lambda s: (-s.box.center().y, s.box.center().x))
+
+
+def levels(layout, cell, layer):
+    # the leftmost track segment on the upper and on the lower track
+    found = tracks(layout, cell, layer)
+    top, bottom = found[0].box.center().y, found[-1].box.center().y
+    return (next(s for s in found if s.box.center().y == top),
+            min((s for s in found if s.box.center().y == bottom), key=lambda s: s.box.center().x))
 
 
 def frame(quad):
@@ -35,24 +43,30 @@ def frame(quad):
 
 
 def route_vias(layout, cell, quad, net):
-    # via1 cuts of the net beyond the rows' ends or below them, in the order of VIAS
+    # via1 cuts of the net's route, in the order of VIAS, found at the places the generator drew them
     dbu = layout.dbu
-    rows, axis, floor = frame(quad)
-    extraction = Extraction(layout, cell)
-    landings, track = [], []
-    for shape in cell.shapes(layout.layer(*LAYERS["via1"])).each():
-        x, y = shape.box.center().x * dbu, shape.box.center().y * dbu
-        if extraction.net_at(extraction.regions["met1"], x, y) != net:
+    axis = quad._frame.axis
+    cuts = list(cell.shapes(layout.layer(*LAYERS["via1"])).each())
+    found = []
+    for item in quad._path(net, quad._frame):
+        if item[0] == "via":
+            point = kdb.Point(um(axis + item[1], dbu), um(item[2], dbu))
+            found.append(next(s for s in cuts if s.box.contains(point)))
+    return dict(zip(VIAS, found))
+
+
+def ending_at(layout, cell, layer, x, y):
+    # the route segment of a layer whose end square is centred on (x, y)
+    dbu = layout.dbu
+    half = um(ROUTE / 2, dbu)
+    for shape in cell.shapes(layout.layer(*LAYERS[layer])).each():
+        box = shape.box
+        if box is None or box.width() * dbu <= 1.0:
             continue
-        if y < floor:
-            track.append(shape)
-        elif not any(g.x_left <= x <= g.x_right for g in rows.values()):
-            landings.append(shape)
-    outward = lambda s: -abs(s.box.center().x * dbu - axis)
-    landings.sort(key=outward)
-    upper = sorted((s for s in track if s.box.center().y == max(v.box.center().y for v in track)), key=outward)
-    lower = [s for s in track if s not in upper]
-    return dict(zip(VIAS, [landings[0], *upper, *lower, landings[1]]))
+        if box.left == um(x, dbu) - half or box.right == um(x, dbu) + half:
+            if box.center().y == um(y, dbu):
+                return shape
+    raise ValueError(f"no {layer} segment ends at ({x}, {y})")
 
 
 def switch_shapes(layout, cell, quad, label):
@@ -81,40 +95,43 @@ def apply(quad, path, case):
     rows, axis, floor = frame(quad)
 
     if edit == "stretch":
-        # out_p's met1 runs on the upper track and out_n's on the lower one
-        upper, lower = tracks(layout, cell, "met1")
+        # out_p's met1 runs on the upper track from its outer riser and out_n's on the lower track
+        # to its inner riser: each grows at its left end
+        upper, lower = levels(layout, cell, "met1")
         shape = upper if case["net"] == "out_p" else lower
         box = shape.box
         shape.box = kdb.Box(box.left - um(case["dx"], dbu), box.bottom, box.right, box.top)
 
     elif edit == "trade":
-        # One met1 track grows at its outer end while a met1 riser of the same net shrinks as
-        # much under a met2 track: out_p's upper track with its riser to S4, or out_n's lower
-        # track with its riser from S2.
-        upper, lower = tracks(layout, cell, "met1")
-        track = upper if case.get("net", "out_p") == "out_p" else lower
+        # One met1 track grows at its left end while another met1 track of the same net shrinks as
+        # much where it ends under a met2 riser: out_p's upper track with its lower track to S4, or
+        # out_n's lower track with its upper track from S2.
+        upper, lower = levels(layout, cell, "met1")
+        net = case.get("net", "out_p")
+        track = upper if net == "out_p" else lower
         grow = um(case["dx"], dbu)
         box = track.box
         track.box = kdb.Box(box.left - grow, box.bottom, box.right, box.top)
-        shapes = cell.shapes(layout.layer(*LAYERS["met1"]))
-        risers = [s for s in shapes.each() if s.box is not None and abs(s.box.width() * dbu - ROUTE) < 1e-6
-                  and s.box.height() * dbu > 1.0 and s.box.top * dbu > floor and s.box.center().x * dbu > axis]
-        pick = min if track is upper else max
-        riser = pick(risers, key=lambda s: s.box.center().x)
-        box = riser.box
-        riser.box = kdb.Box(box.left, box.bottom + grow, box.right, box.top)
+        f = quad._frame
+        x, y = (f.riser["s4"][0], f.lower) if net == "out_p" else (f.riser["s2"][0], f.upper)
+        other = ending_at(layout, cell, "met1", f.axis + x, y)
+        box = other.box
+        other.box = kdb.Box(box.left, box.bottom, box.right - grow, box.top)
 
     elif edit == "extra_via":
-        upper, lower = tracks(layout, cell, "met1")
-        met2 = tracks(layout, cell, "met2")
+        # a via on a track where the other layer is absent: out_p's met2 on the lower track between
+        # the core's right upright and its edge, out_n's met1 on the lower track by its inner riser
+        upper, lower = levels(layout, cell, "met1")
         if case["net"] == "out_p":
-            box = next(s.box for s in met2 if s.box.center().y == lower.box.center().y)
-            x = box.right - um(0.2 + 0.4, dbu)
+            f = quad._frame
+            from jalon.prim.quad import CORE_HALF, CORE_STEP
+            x = um(f.axis + CORE_HALF + CORE_STEP / 2, dbu)
+            y = um(f.lower, dbu)
         else:
             box = lower.box
             x = box.left + um(0.2 + 0.4, dbu)
+            y = box.center().y
         half = um(0.075, dbu)
-        y = box.center().y
         cell.shapes(layout.layer(*LAYERS["via1"])).insert(kdb.Box(x - half, y - half, x + half, y + half))
 
     elif edit == "clock_over":
@@ -124,7 +141,7 @@ def apply(quad, path, case):
                 kdb.Box(um(x0, dbu), um(y0, dbu), um(x1, dbu), um(y1, dbu)))
 
         low, high, y = rows["s1"].spans["ph1"][0], rows["s2"].spans["ph1"][1], rows["s1"].spans["ph1"][2]
-        upper = tracks(layout, cell, "met1")[0].box.center().y * dbu
+        upper = quad._frame.upper
         if case["side"] == "left":
             contact, riser = low, rows["s1"].x_left - 0.6
         else:

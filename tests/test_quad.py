@@ -54,8 +54,8 @@ class OddSwitch(ChopperQuad):
 
 
 class PureMirror(ChopperQuad):
-    def _route(self, canvas, frame, mirror, swap):
-        super()._route(canvas, frame, mirror, swap=False)
+    def _layer(self, layer, net, exchanged):
+        return layer
 
 
 @pytest.mark.parametrize("odd, scale, fingers", [(0, 4, 1), (2, 4, 1), (1, 0.25, 4), (3, 0.25, 4)])

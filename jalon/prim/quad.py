@@ -1,8 +1,9 @@
 # ==============================================================================
-# quad.py    chopper quad with mirrored, layer-swapped crossings
+# quad.py    chopper quad with mirrored crossings and a layer-exchanged core
 # ==============================================================================
 
 import math
+from collections import namedtuple
 
 from ..draw import Canvas, Row, draw_row, via1_pad
 from ..spice import Subcircuit
@@ -10,13 +11,18 @@ from .base import Primitive
 from ..tech import RULES, TechError, device, snap
 
 PORTS       = ("in_p", "in_n", "out_p", "out_n", "ph1", "ph2", "b")
-ROUTE       = 0.4     # riser and track width, wide enough to hold every via pad
+ROUTE       = 0.4     # riser, track and core width, wide enough to hold every via pad
 ROW_GAP     = 1.8     # between switch rows, room for a riser and nwell spacing
 RISER_GAP   = 0.6     # riser centre beyond the row's end
-TRACK_DROP  = 0.6     # upper track below the lowest tap
-TRACK_PITCH = 0.8
+TRACK_DROP  = 1.2     # upper track below the lowest tap, at least
+CLOCK_CLEAR = 8.0     # upper track edge below the lower clock line, at least: Magic's coupling halo
+TRACK_PITCH = 1.2     # room between the tracks for a via pad halfway down each core upright
+CORE_HALF   = 0.3     # the core's uprights stand this far either side of the axis
+CORE_STEP   = 0.6     # from an upright out to the vias where the core meets the tracks
 FINGER_MAX  = 5.0
 MARKER      = "quad"
+
+Frame = namedtuple("Frame", "axis riser upper lower mid")
 
 
 class ChopperQuad(Primitive):
@@ -124,11 +130,13 @@ class ChopperQuad(Primitive):
             canvas.pin("met2", net, a[0] - 0.15, a[2] - 0.15, a[0] + 0.15, a[2] + 0.15)
 
     def _crossings(self, canvas, rows):
-        # Risers drop from each out bus beyond the row's outer end. out_n is the mirror of out_p
-        # with met1 and met2 exchanged; the jog at -d makes each net's met1 and met2 equally long.
+        # Met2 risers drop from each out bus beyond the row's outer end to two tracks below the
+        # rows. out_n's route is the mirror of out_p's, on the same layers except in the core at
+        # the axis, where the two must cross and exchange met1 and met2 (see _path).
         axis = snap((rows["s3"].x_right + rows["s4"].x_left) / 2)
         bottom = min(g.bottom for g in rows.values())
-        upper = snap(bottom - TRACK_DROP)
+        clock = min(rows["s1"].spans["ph1"][2], rows["s3"].spans["ph2"][2]) - 0.16
+        upper = snap(min(bottom - TRACK_DROP, clock - CLOCK_CLEAR - ROUTE / 2))
         lower = snap(upper - TRACK_PITCH)
         riser = {}
         for label, geometry in rows.items():
@@ -136,52 +144,66 @@ class ChopperQuad(Primitive):
             side = "left" if geometry.x_right < axis else "right"
             x = snap(geometry.x_left - RISER_GAP) if side == "left" else snap(geometry.x_right + RISER_GAP)
             canvas.box("met2", min(x, low - 0.16), bus - 0.16, max(x, high + 0.16), bus + 0.16)
-            riser[label] = (x - axis, bus)
-        outer, inner = -riser["s1"][0], -riser["s3"][0]
-        jog = snap((outer - inner) / 2)
-
-        # unequal rows cannot give equal lengths; the jog then stays clear of the inner risers
-        clear = min(inner, riser["s4"][0]) - ROUTE - 2 * RULES["met2_space"]
-        jog = max(min(jog, snap(clear)), ROUTE)
-
-        frame = (axis, riser, upper, lower, jog)
-        self._route(canvas, frame, mirror=False, swap=False)
-        self._route(canvas, frame, mirror=True, swap=True)
+            riser[label] = (snap(x - axis), bus)
+        self._frame = Frame(axis, riser, upper, lower, snap((upper + lower) / 2))
+        for net in ("out_p", "out_n"):
+            self._draw_path(canvas, axis, self._path(net, self._frame))
         a, b = rows["s1"].spans["out"], rows["s2"].spans["out"]
         canvas.pin("met2", "out_p", a[1] - 0.15, a[2] - 0.15, a[1] + 0.15, a[2] + 0.15)
         canvas.pin("met2", "out_n", b[0] - 0.15, b[2] - 0.15, b[0] + 0.15, b[2] + 0.15)
 
-    def _route(self, canvas, frame, mirror, swap):
-        axis, riser, upper, lower, jog = frame
+    def _path(self, net, frame):
+        # Segments (layer, x0, y0, x1, y1) and vias ("via", x, y) of one out net, x from the axis,
+        # planned for out_p and turned for out_n. Met1 and met2 extract differently wherever they
+        # lie, so out_n is out_p's mirror on the same layers except in the core at the axis, where
+        # the nets cross with met1 and met2 exchanged and each runs under the other as far.
+        riser, upper, lower, mid = frame.riser, frame.upper, frame.lower, frame.mid
+        side = 1 if net == "out_p" else -1
+        (xo, bus_o), (xi, bus_i) = (riser["s1"], riser["s4"]) if net == "out_p" else (riser["s2"], riser["s3"])
+        xo, xi = side * xo, side * xi
+        j, c = CORE_HALF, snap(CORE_HALF + CORE_STEP)
+        plan = [
+            # layer on out_p, exchanged on out_n, from, to
+            ("met2", False, xo, bus_o, xo, upper), ("via", xo, upper),
+            ("met1", False, xo, upper, -c, upper), ("via", -c, upper),
+            ("met1", True, -c, upper, j, upper),
+            ("met1", True, j, upper, j, mid), ("via", j, mid), ("met2", True, j, mid, j, lower),
+            ("met2", True, -j, lower, c, lower), ("via", c, lower),
+            ("met1", False, c, lower, xi, lower), ("via", xi, lower),
+            ("met2", False, xi, lower, xi, bus_i),
+        ]
+        path = []
+        for item in plan:
+            if item[0] == "via":
+                path.append(("via", snap(side * item[1]), item[2]))
+                continue
+            layer, exchanged, x0, y0, x1, y1 = item
+            path.append((self._layer(layer, net, exchanged), snap(side * x0), y0, snap(side * x1), y1))
+        return path
 
-        def segment(layer, x0, y0, x1, y1):
-            half = ROUTE / 2
-            canvas.box(layer, axis + min(x0, x1) - half, min(y0, y1) - half,
-                       axis + max(x0, x1) + half, max(y0, y1) + half)
+    def _layer(self, layer, net, exchanged):
+        if net == "out_n" and exchanged:
+            return {"met1": "met2", "met2": "met1"}[layer]
+        return layer
 
-        def via(x, y):
-            via1_pad(canvas, axis + x, y)
-
-        m1, m2 = ("met2", "met1") if swap else ("met1", "met2")
-        side = -1 if mirror else 1
-        first, second = ("s2", "s3") if mirror else ("s1", "s4")
-        x1, bus1 = riser[first]
-        x4, bus4 = riser[second]
-        segment(m2, x1, bus1, x1, upper)
-        via(x1, upper)
-        segment(m1, x1, upper, -side * jog, upper)
-        via(-side * jog, upper)
-        segment(m2, -side * jog, upper, -side * jog, lower)
-        segment(m2, -side * jog, lower, x4, lower)
-        via(x4, lower)
-        segment(m1, x4, lower, x4, bus4)
-
-        # Every riser lands on its met2 bus through a via with square met1 and met2 pads, a met2
-        # riser too, so that each landing is its own image with met1 and met2 exchanged.
-        for x, y in ((x1, bus1), (x4, bus4)):
-            via(x, y)
-            segment("met1", x, y, x, y)
-            segment("met2", x, y, x, y)
+    def _draw_path(self, canvas, axis, path):
+        # Each via's square of the route width is filled on both layers: where a segment of a
+        # layer ends at the via it fills it, and where one runs through, the other layer gets a pad.
+        half = ROUTE / 2
+        ends = {}
+        for item in path:
+            if item[0] != "via":
+                layer, x0, y0, x1, y1 = item
+                ends.setdefault((x0, y0), set()).add(layer)
+                ends.setdefault((x1, y1), set()).add(layer)
+                canvas.box(layer, axis + min(x0, x1) - half, min(y0, y1) - half,
+                           axis + max(x0, x1) + half, max(y0, y1) + half)
+        for item in path:
+            if item[0] == "via":
+                x, y = item[1], item[2]
+                via1_pad(canvas, axis + x, y)
+                for layer in {"met1", "met2"} - ends.get((x, y), set()):
+                    canvas.box(layer, axis + x - half, y - half, axis + x + half, y + half)
 
     def _body(self, canvas, rows):
         ordered = list(rows.values())

@@ -118,328 +118,330 @@ edit  = "trade"
 dx    = 0.004
 finds = ""
 
-# One via of a crossing route removed. The landing of a met2 riser on its met2
-# bus is the one via whose loss leaves the net whole, and its twin then differs.
+# One via of a crossing route removed. Each net keeps a via where its twin changes
+# layer at the edge of the core, so that the vias stay mirrored. That via is the one
+# whose loss leaves the net whole (out_p's core entry, out_n's core exit), and its
+# twin then differs.
 
 [[case]]
-name  = "pfet_out_p_first_landing_via_removed"
+name  = "pfet_out_p_outer_corner_via_removed"
 cell  = "pfet"
 edit  = "remove_via"
 net   = "out_p"
-via   = "first_landing"
+via   = "outer_corner"
+finds = "open: port net out_p falls into two pieces"
+
+[[case]]
+name  = "pfet_out_p_core_entry_via_removed"
+cell  = "pfet"
+edit  = "remove_via"
+net   = "out_p"
+via   = "core_entry"
 finds = "differs from the mirror"
 
 [[case]]
-name  = "pfet_out_p_first_corner_via_removed"
+name  = "pfet_out_p_core_middle_via_removed"
 cell  = "pfet"
 edit  = "remove_via"
 net   = "out_p"
-via   = "first_corner"
+via   = "core_middle"
 finds = "open: port net out_p falls into two pieces"
 
 [[case]]
-name  = "pfet_out_p_jog_via_removed"
+name  = "pfet_out_p_core_exit_via_removed"
 cell  = "pfet"
 edit  = "remove_via"
 net   = "out_p"
-via   = "jog"
+via   = "core_exit"
 finds = "open: port net out_p falls into two pieces"
 
 [[case]]
-name  = "pfet_out_p_second_corner_via_removed"
+name  = "pfet_out_p_inner_corner_via_removed"
 cell  = "pfet"
 edit  = "remove_via"
 net   = "out_p"
-via   = "second_corner"
+via   = "inner_corner"
 finds = "open: port net out_p falls into two pieces"
 
 [[case]]
-name  = "pfet_out_p_second_landing_via_removed"
-cell  = "pfet"
-edit  = "remove_via"
-net   = "out_p"
-via   = "second_landing"
-finds = "open: port net out_p falls into two pieces"
-
-[[case]]
-name  = "pfet_out_n_first_landing_via_removed"
+name  = "pfet_out_n_outer_corner_via_removed"
 cell  = "pfet"
 edit  = "remove_via"
 net   = "out_n"
-via   = "first_landing"
+via   = "outer_corner"
 finds = "open: port net out_n falls into two pieces"
 
 [[case]]
-name  = "pfet_out_n_first_corner_via_removed"
+name  = "pfet_out_n_core_entry_via_removed"
 cell  = "pfet"
 edit  = "remove_via"
 net   = "out_n"
-via   = "first_corner"
+via   = "core_entry"
 finds = "open: port net out_n falls into two pieces"
 
 [[case]]
-name  = "pfet_out_n_jog_via_removed"
+name  = "pfet_out_n_core_middle_via_removed"
 cell  = "pfet"
 edit  = "remove_via"
 net   = "out_n"
-via   = "jog"
+via   = "core_middle"
 finds = "open: port net out_n falls into two pieces"
 
 [[case]]
-name  = "pfet_out_n_second_corner_via_removed"
+name  = "pfet_out_n_core_exit_via_removed"
 cell  = "pfet"
 edit  = "remove_via"
 net   = "out_n"
-via   = "second_corner"
-finds = "open: port net out_n falls into two pieces"
-
-[[case]]
-name  = "pfet_out_n_second_landing_via_removed"
-cell  = "pfet"
-edit  = "remove_via"
-net   = "out_n"
-via   = "second_landing"
+via   = "core_exit"
 finds = "differs from the mirror"
 
 [[case]]
-name  = "pfet_plain_out_p_first_landing_via_removed"
+name  = "pfet_out_n_inner_corner_via_removed"
+cell  = "pfet"
+edit  = "remove_via"
+net   = "out_n"
+via   = "inner_corner"
+finds = "open: port net out_n falls into two pieces"
+
+[[case]]
+name  = "pfet_plain_out_p_outer_corner_via_removed"
 cell  = "pfet_plain"
 edit  = "remove_via"
 net   = "out_p"
-via   = "first_landing"
+via   = "outer_corner"
+finds = "open: port net out_p falls into two pieces"
+
+[[case]]
+name  = "pfet_plain_out_p_core_entry_via_removed"
+cell  = "pfet_plain"
+edit  = "remove_via"
+net   = "out_p"
+via   = "core_entry"
 finds = "differs from the mirror"
 
 [[case]]
-name  = "pfet_plain_out_p_first_corner_via_removed"
+name  = "pfet_plain_out_p_core_middle_via_removed"
 cell  = "pfet_plain"
 edit  = "remove_via"
 net   = "out_p"
-via   = "first_corner"
+via   = "core_middle"
 finds = "open: port net out_p falls into two pieces"
 
 [[case]]
-name  = "pfet_plain_out_p_jog_via_removed"
+name  = "pfet_plain_out_p_core_exit_via_removed"
 cell  = "pfet_plain"
 edit  = "remove_via"
 net   = "out_p"
-via   = "jog"
+via   = "core_exit"
 finds = "open: port net out_p falls into two pieces"
 
 [[case]]
-name  = "pfet_plain_out_p_second_corner_via_removed"
+name  = "pfet_plain_out_p_inner_corner_via_removed"
 cell  = "pfet_plain"
 edit  = "remove_via"
 net   = "out_p"
-via   = "second_corner"
+via   = "inner_corner"
 finds = "open: port net out_p falls into two pieces"
 
 [[case]]
-name  = "pfet_plain_out_p_second_landing_via_removed"
-cell  = "pfet_plain"
-edit  = "remove_via"
-net   = "out_p"
-via   = "second_landing"
-finds = "open: port net out_p falls into two pieces"
-
-[[case]]
-name  = "pfet_plain_out_n_first_landing_via_removed"
+name  = "pfet_plain_out_n_outer_corner_via_removed"
 cell  = "pfet_plain"
 edit  = "remove_via"
 net   = "out_n"
-via   = "first_landing"
+via   = "outer_corner"
 finds = "open: port net out_n falls into two pieces"
 
 [[case]]
-name  = "pfet_plain_out_n_first_corner_via_removed"
+name  = "pfet_plain_out_n_core_entry_via_removed"
 cell  = "pfet_plain"
 edit  = "remove_via"
 net   = "out_n"
-via   = "first_corner"
+via   = "core_entry"
 finds = "open: port net out_n falls into two pieces"
 
 [[case]]
-name  = "pfet_plain_out_n_jog_via_removed"
+name  = "pfet_plain_out_n_core_middle_via_removed"
 cell  = "pfet_plain"
 edit  = "remove_via"
 net   = "out_n"
-via   = "jog"
+via   = "core_middle"
 finds = "open: port net out_n falls into two pieces"
 
 [[case]]
-name  = "pfet_plain_out_n_second_corner_via_removed"
+name  = "pfet_plain_out_n_core_exit_via_removed"
 cell  = "pfet_plain"
 edit  = "remove_via"
 net   = "out_n"
-via   = "second_corner"
-finds = "open: port net out_n falls into two pieces"
-
-[[case]]
-name  = "pfet_plain_out_n_second_landing_via_removed"
-cell  = "pfet_plain"
-edit  = "remove_via"
-net   = "out_n"
-via   = "second_landing"
+via   = "core_exit"
 finds = "differs from the mirror"
 
 [[case]]
-name  = "example_out_p_first_landing_via_removed"
+name  = "pfet_plain_out_n_inner_corner_via_removed"
+cell  = "pfet_plain"
+edit  = "remove_via"
+net   = "out_n"
+via   = "inner_corner"
+finds = "open: port net out_n falls into two pieces"
+
+[[case]]
+name  = "example_out_p_outer_corner_via_removed"
 cell  = "example"
 edit  = "remove_via"
 net   = "out_p"
-via   = "first_landing"
+via   = "outer_corner"
+finds = "open: port net out_p falls into two pieces"
+
+[[case]]
+name  = "example_out_p_core_entry_via_removed"
+cell  = "example"
+edit  = "remove_via"
+net   = "out_p"
+via   = "core_entry"
 finds = "differs from the mirror"
 
 [[case]]
-name  = "example_out_p_first_corner_via_removed"
+name  = "example_out_p_core_middle_via_removed"
 cell  = "example"
 edit  = "remove_via"
 net   = "out_p"
-via   = "first_corner"
+via   = "core_middle"
 finds = "open: port net out_p falls into two pieces"
 
 [[case]]
-name  = "example_out_p_jog_via_removed"
+name  = "example_out_p_core_exit_via_removed"
 cell  = "example"
 edit  = "remove_via"
 net   = "out_p"
-via   = "jog"
+via   = "core_exit"
 finds = "open: port net out_p falls into two pieces"
 
 [[case]]
-name  = "example_out_p_second_corner_via_removed"
+name  = "example_out_p_inner_corner_via_removed"
 cell  = "example"
 edit  = "remove_via"
 net   = "out_p"
-via   = "second_corner"
+via   = "inner_corner"
 finds = "open: port net out_p falls into two pieces"
 
 [[case]]
-name  = "example_out_p_second_landing_via_removed"
-cell  = "example"
-edit  = "remove_via"
-net   = "out_p"
-via   = "second_landing"
-finds = "open: port net out_p falls into two pieces"
-
-[[case]]
-name  = "example_out_n_first_landing_via_removed"
+name  = "example_out_n_outer_corner_via_removed"
 cell  = "example"
 edit  = "remove_via"
 net   = "out_n"
-via   = "first_landing"
+via   = "outer_corner"
 finds = "open: port net out_n falls into two pieces"
 
 [[case]]
-name  = "example_out_n_first_corner_via_removed"
+name  = "example_out_n_core_entry_via_removed"
 cell  = "example"
 edit  = "remove_via"
 net   = "out_n"
-via   = "first_corner"
+via   = "core_entry"
 finds = "open: port net out_n falls into two pieces"
 
 [[case]]
-name  = "example_out_n_jog_via_removed"
+name  = "example_out_n_core_middle_via_removed"
 cell  = "example"
 edit  = "remove_via"
 net   = "out_n"
-via   = "jog"
+via   = "core_middle"
 finds = "open: port net out_n falls into two pieces"
 
 [[case]]
-name  = "example_out_n_second_corner_via_removed"
+name  = "example_out_n_core_exit_via_removed"
 cell  = "example"
 edit  = "remove_via"
 net   = "out_n"
-via   = "second_corner"
-finds = "open: port net out_n falls into two pieces"
-
-[[case]]
-name  = "example_out_n_second_landing_via_removed"
-cell  = "example"
-edit  = "remove_via"
-net   = "out_n"
-via   = "second_landing"
+via   = "core_exit"
 finds = "differs from the mirror"
 
 [[case]]
-name  = "plain_out_p_first_landing_via_removed"
+name  = "example_out_n_inner_corner_via_removed"
+cell  = "example"
+edit  = "remove_via"
+net   = "out_n"
+via   = "inner_corner"
+finds = "open: port net out_n falls into two pieces"
+
+[[case]]
+name  = "plain_out_p_outer_corner_via_removed"
 cell  = "plain"
 edit  = "remove_via"
 net   = "out_p"
-via   = "first_landing"
+via   = "outer_corner"
+finds = "open: port net out_p falls into two pieces"
+
+[[case]]
+name  = "plain_out_p_core_entry_via_removed"
+cell  = "plain"
+edit  = "remove_via"
+net   = "out_p"
+via   = "core_entry"
 finds = "differs from the mirror"
 
 [[case]]
-name  = "plain_out_p_first_corner_via_removed"
+name  = "plain_out_p_core_middle_via_removed"
 cell  = "plain"
 edit  = "remove_via"
 net   = "out_p"
-via   = "first_corner"
+via   = "core_middle"
 finds = "open: port net out_p falls into two pieces"
 
 [[case]]
-name  = "plain_out_p_jog_via_removed"
+name  = "plain_out_p_core_exit_via_removed"
 cell  = "plain"
 edit  = "remove_via"
 net   = "out_p"
-via   = "jog"
+via   = "core_exit"
 finds = "open: port net out_p falls into two pieces"
 
 [[case]]
-name  = "plain_out_p_second_corner_via_removed"
+name  = "plain_out_p_inner_corner_via_removed"
 cell  = "plain"
 edit  = "remove_via"
 net   = "out_p"
-via   = "second_corner"
+via   = "inner_corner"
 finds = "open: port net out_p falls into two pieces"
 
 [[case]]
-name  = "plain_out_p_second_landing_via_removed"
-cell  = "plain"
-edit  = "remove_via"
-net   = "out_p"
-via   = "second_landing"
-finds = "open: port net out_p falls into two pieces"
-
-[[case]]
-name  = "plain_out_n_first_landing_via_removed"
+name  = "plain_out_n_outer_corner_via_removed"
 cell  = "plain"
 edit  = "remove_via"
 net   = "out_n"
-via   = "first_landing"
+via   = "outer_corner"
 finds = "open: port net out_n falls into two pieces"
 
 [[case]]
-name  = "plain_out_n_first_corner_via_removed"
+name  = "plain_out_n_core_entry_via_removed"
 cell  = "plain"
 edit  = "remove_via"
 net   = "out_n"
-via   = "first_corner"
+via   = "core_entry"
 finds = "open: port net out_n falls into two pieces"
 
 [[case]]
-name  = "plain_out_n_jog_via_removed"
+name  = "plain_out_n_core_middle_via_removed"
 cell  = "plain"
 edit  = "remove_via"
 net   = "out_n"
-via   = "jog"
+via   = "core_middle"
 finds = "open: port net out_n falls into two pieces"
 
 [[case]]
-name  = "plain_out_n_second_corner_via_removed"
+name  = "plain_out_n_core_exit_via_removed"
 cell  = "plain"
 edit  = "remove_via"
 net   = "out_n"
-via   = "second_corner"
-finds = "open: port net out_n falls into two pieces"
-
-[[case]]
-name  = "plain_out_n_second_landing_via_removed"
-cell  = "plain"
-edit  = "remove_via"
-net   = "out_n"
-via   = "second_landing"
+via   = "core_exit"
 finds = "differs from the mirror"
+
+[[case]]
+name  = "plain_out_n_inner_corner_via_removed"
+cell  = "plain"
+edit  = "remove_via"
+net   = "out_n"
+via   = "inner_corner"
+finds = "open: port net out_n falls into two pieces"
 
 # One switch deleted with the diffusion under it.
 

@@ -24,7 +24,7 @@ A ratioed array such as the tail sinks takes `--ratio`, and `--fingers` then cou
 .venv/bin/jalon prim pair --dev nfet_01v8 --w 2 --l 1 --fingers 2 --ratio 2:2:1 --name ratio221
 ```
 
-A chopper quad has four switches in one line, S1 and S3 on the left and their mirror images S4 and S2 on the right. The out_n crossing is the mirror of the out_p crossing with met1 and met2 exchanged, and a jog on each crossing makes its met1 and met2 equally long, so both nets carry the same length of each layer and the same vias. The generator writes the text `quad` on the marker layer. `--half-dummies` adds a dummy switch of half the fingers, rounded up, at each end of every switch row.
+A chopper quad has four switches in one line, S1 and S3 on the left and their mirror images S4 and S2 on the right. The out_n route is the mirror of the out_p route on the same layers, except in a small core at the axis where the two cross: there out_n's is the mirror with met1 and met2 exchanged, and each net runs under the other over the same length. Both nets carry the same length of each layer and the same vias, and extract to the same capacitance to ground and to each clock line (`doc/quad.rst`). The generator writes the text `quad` on the marker layer. `--half-dummies` adds a dummy switch of half the fingers, rounded up, at each end of every switch row.
 
 ```
 .venv/bin/jalon prim quad --dev nfet_01v8 --w 1 --l 0.15 --half-dummies
