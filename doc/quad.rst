@@ -146,10 +146,10 @@ Runs:
 run         command                                          commit                                     run folder
 ==========  ===============================================  =========================================  ================================================================
 before      python design/chopamp/study/quad_capacitance.py  656e457 (a copy, with the study added)     build/study/quad_capacitance/20261223-012224 of that copy
-after       python design/chopamp/study/quad_capacitance.py  e1f47e8 with this change, not committed    build/study/quad_capacitance/20261223-012222
+after       python design/chopamp/study/quad_capacitance.py  2b5e261                                    build/study/quad_capacitance/20261223-013323
 ==========  ===============================================  =========================================  ================================================================
 
-The before run exits 1 and the after run exits 0. The example netlists of both runs are kept in ``tests/cases/quad_capacitance_before.spice`` and ``quad_capacitance_after.spice``, and the tests hold the first to miss and the second to pass.
+The before run exits 1 and the after run exits 0. The capacitor lines of the example quad from the before run and from a run of the same generator before it was committed (20261223-012222, with figures equal to the after run) are kept in ``tests/cases/quad_capacitance_before.spice`` and ``quad_capacitance_after.spice``, and the tests hold the first to miss and the second to pass.
 
 5.5 What it costs and what it leaves out
 ----------------------------------------

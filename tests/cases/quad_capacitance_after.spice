@@ -1,19 +1,8 @@
-* quad_capacitance_after.spice    the example quad after the crossing mend, extracted
-* by design/chopamp/study/quad_capacitance.py (signoff extract), run build/study/quad_capacitance/20261223-012222 (e1f47e8 with the mend)
-* example, extracted by Magic
+* quad_capacitance_after.spice    example quad after the crossing mend
+* The capacitor lines of the example quad as design/chopamp/study/quad_capacitance.py
+* extracted it with signoff extract in run 20261223-012222, on commit e1f47e8 with the
+* mend of commit 2b5e261 applied. The device lines are left out.
 .subckt example in_p in_n out_p out_n ph1 ph2 b
-X0 out_p out_p out_p b sky130_fd_pr__nfet_01v8 ad=0.29 pd=2.58 as=1.18 ps=10.36 w=1 l=0.15
-X1 out_n ph2 in_p b sky130_fd_pr__nfet_01v8 ad=0.15 pd=1.3 as=0.15 ps=1.3 w=1 l=0.15
-X2 in_n ph2 out_p b sky130_fd_pr__nfet_01v8 ad=0.15 pd=1.3 as=0.15 ps=1.3 w=1 l=0.15
-X3 out_n out_n out_n b sky130_fd_pr__nfet_01v8 ad=0.15 pd=1.3 as=1.18 ps=10.36 w=1 l=0.15
-X4 in_n in_n in_n b sky130_fd_pr__nfet_01v8 ad=0.15 pd=1.3 as=1.18 ps=10.36 w=1 l=0.15
-X5 in_n in_n in_n b sky130_fd_pr__nfet_01v8 ad=0.15 pd=1.3 as=0 ps=0 w=1 l=0.15
-X6 out_n out_n out_n b sky130_fd_pr__nfet_01v8 ad=0.29 pd=2.58 as=0 ps=0 w=1 l=0.15
-X7 out_p ph1 in_p b sky130_fd_pr__nfet_01v8 ad=0.15 pd=1.3 as=0.15 ps=1.3 w=1 l=0.15
-X8 in_n ph1 out_n b sky130_fd_pr__nfet_01v8 ad=0.15 pd=1.3 as=0.15 ps=1.3 w=1 l=0.15
-X9 in_p in_p in_p b sky130_fd_pr__nfet_01v8 ad=0.29 pd=2.58 as=1.18 ps=10.36 w=1 l=0.15
-X10 out_p out_p out_p b sky130_fd_pr__nfet_01v8 ad=0.15 pd=1.3 as=0 ps=0 w=1 l=0.15
-X11 in_p in_p in_p b sky130_fd_pr__nfet_01v8 ad=0.29 pd=2.58 as=0 ps=0 w=1 l=0.15
 Cw0 b in_n 7.8139e-16
 Cw1 b in_p 7.8139e-16
 Cw2 b out_n 2.63173e-15

@@ -1,19 +1,8 @@
-* quad_capacitance_before.spice    the example quad at 656e457, before the crossing mend,
-* extracted by design/chopamp/study/quad_capacitance.py (signoff extract), run 20261223-012224 of a copy of 656e457
-* example, extracted by Magic
+* quad_capacitance_before.spice    example quad before the crossing mend
+* The capacitor lines of the example quad as design/chopamp/study/quad_capacitance.py
+* extracted it with signoff extract in run 20261223-012224, on a copy of commit 656e457.
+* The device lines are left out.
 .subckt example in_p in_n out_p out_n ph1 ph2 b
-X0 out_p out_p out_p b sky130_fd_pr__nfet_01v8 ad=0.29 pd=2.58 as=1.18 ps=10.36 w=1 l=0.15
-X1 out_n ph2 in_p b sky130_fd_pr__nfet_01v8 ad=0.15 pd=1.3 as=0.15 ps=1.3 w=1 l=0.15
-X2 in_n ph2 out_p b sky130_fd_pr__nfet_01v8 ad=0.15 pd=1.3 as=0.15 ps=1.3 w=1 l=0.15
-X3 out_n out_n out_n b sky130_fd_pr__nfet_01v8 ad=0.15 pd=1.3 as=1.18 ps=10.36 w=1 l=0.15
-X4 in_n in_n in_n b sky130_fd_pr__nfet_01v8 ad=0.15 pd=1.3 as=1.18 ps=10.36 w=1 l=0.15
-X5 in_n in_n in_n b sky130_fd_pr__nfet_01v8 ad=0.15 pd=1.3 as=0 ps=0 w=1 l=0.15
-X6 out_n out_n out_n b sky130_fd_pr__nfet_01v8 ad=0.29 pd=2.58 as=0 ps=0 w=1 l=0.15
-X7 out_p ph1 in_p b sky130_fd_pr__nfet_01v8 ad=0.15 pd=1.3 as=0.15 ps=1.3 w=1 l=0.15
-X8 in_n ph1 out_n b sky130_fd_pr__nfet_01v8 ad=0.15 pd=1.3 as=0.15 ps=1.3 w=1 l=0.15
-X9 in_p in_p in_p b sky130_fd_pr__nfet_01v8 ad=0.29 pd=2.58 as=1.18 ps=10.36 w=1 l=0.15
-X10 out_p out_p out_p b sky130_fd_pr__nfet_01v8 ad=0.15 pd=1.3 as=0 ps=0 w=1 l=0.15
-X11 in_p in_p in_p b sky130_fd_pr__nfet_01v8 ad=0.29 pd=2.58 as=0 ps=0 w=1 l=0.15
 Cw0 b in_n 7.5703e-16
 Cw1 b in_p 7.7971e-16
 Cw2 b out_n 2.10666e-15
