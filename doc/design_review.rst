@@ -191,7 +191,7 @@ The rows follow the review's order of severity.
      - The pair generator offers pattern AB and no dummies, and the resistor array draws ratios with no common-centroid order, all of which the check rejects. With two or more odd resistor groups the check allows half a pitch, although one row can do better, as 9 units at 1:1:1 put all three centroids on the centre.
      - minor
      - A generator refuses every option that its check must reject, and the least centroid offset one row allows is computed, reached by the generator and held by the check.
-     - the generator cases of ``tests/test_pair.py``, ``tests/test_resarray.py`` and ``tests/test_ratio.py`` (the least offset against every order of rows up to 9 units), and the least-offset cases of ``tests/test_check_passives.py``
+     - the generator cases of ``tests/test_pair.py``, ``tests/test_quad.py``, ``tests/test_resarray.py`` and ``tests/test_ratio.py`` (the least offset against every order of rows up to 9 units), and the least-offset cases of ``tests/test_check_passives.py``. A sweep of 1700 random generator calls (seed 11) outside the repository found two more kinds of cell that a generator drew and its check rejected, gate lengths of an odd number of grid steps and narrow capacitor units of an odd number of steps; the first is now refused and the second drawn on the grid
    * - R34
      - The two crossings of a quad are equal in length but not in extracted capacitance, with 11.20 against 11.00 fF to ground and 0.100 against 0.083 fF to ph1 at 5/0.15 um.
      - minor

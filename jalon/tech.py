@@ -2,6 +2,7 @@
 # tech.py    sky130 layers and drawing rules
 # ==============================================================================
 
+import math
 from dataclasses import dataclass
 
 # ------------------------------------------------------------------------------
@@ -210,3 +211,22 @@ def resistor(name):
 def snap(value):
     grid = RULES["grid"]
     return round(round(value / grid) * grid, 3)
+
+
+def snap_down(value):
+    grid = RULES["grid"]
+    return round(math.floor(value / grid + 1e-6) * grid, 3)
+
+
+def snap_up(value):
+    grid = RULES["grid"]
+    return round(math.ceil(value / grid - 1e-6) * grid, 3)
+
+
+def even_steps(label, value):
+    # A finger is drawn about its centre on the grid, so a length of an odd number of grid
+    # steps would put both gate edges half a step off it.
+    grid = RULES["grid"]
+    if round(value / grid) % 2:
+        raise TechError(f"{label} must be a whole number of {2 * grid:g} um steps, so that both gate edges lie on "
+                        f"the {grid:g} um grid, got {label}={value:g}")

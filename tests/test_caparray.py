@@ -93,3 +93,8 @@ def test_subcircuit_lists_top_plate_first_and_dummies_shorted():
                                     {"unit": "5x5", "count": 6, "ratio": "1:2", "name": "cap12"}])
 def test_layout_check_is_clean(kwargs):
     assert CapArray(**kwargs).check() == []
+
+
+def test_narrow_unit_of_odd_grid_steps_keeps_its_plate_on_the_grid():
+    # a plate widened about a centre half a step off the grid once lost a step and its via4
+    assert CapArray(unit="1.325x1.95", count=8, centroid=False, dummies=False, ratio="3:1").check() == []

@@ -202,3 +202,53 @@ def test_port_label_on_two_pieces_is_an_open(tmp_path):
     layout.write(str(path))
     findings = check_gds(path)
     assert "open: port net da falls into 2 pieces that each carry its label" in findings, findings
+
+
+# ------------------------------------------------------------------------------
+# labels and grid
+# ------------------------------------------------------------------------------
+
+def without_label(path, text):
+    layout = kdb.Layout()
+    layout.read(str(path))
+    top = layout.top_cell()
+    removed = 0
+    for index in layout.layer_indexes():
+        for shape in list(top.shapes(index).each()):
+            if shape.is_text() and shape.text_string == text:
+                shape.delete()
+                removed += 1
+    assert removed == 1
+    layout.write(str(path))
+    return path
+
+
+@pytest.mark.parametrize("cell, label, words", [
+    ("pair", "da", "open: the drain net"),
+    ("pair", "ga", "open: the gate net"),
+    ("pair", "s", "open: the source net"),
+    ("pair", "b", "open: the tap at"),
+    ("quad", "b", "open: the tap at"),
+    ("resarray", "b", "open: the tap at"),
+])
+def test_removed_port_label_is_an_open(tmp_path, cell, label, words):
+    from jalon.prim import ChopperQuad, ResArray
+    make = {"pair": lambda: DiffPair(name="pair"), "quad": lambda: ChopperQuad(name="quad"),
+            "resarray": lambda: ResArray(name="resarray")}[cell]
+    path = tmp_path / f"{cell}.gds"
+    make().gds(path)
+    assert check_gds(path) == []
+    findings = check_gds(without_label(path, label))
+    assert any(f.startswith(words) for f in findings), findings
+
+
+@pytest.mark.parametrize("offset, off", [(5, False), (3, True), (-1, True)])
+def test_vertex_off_the_grid_is_a_finding(tmp_path, offset, off):
+    path = with_markers(tmp_path, ["ratio 2:1"])
+    layout = kdb.Layout()
+    layout.read(str(path))
+    top = layout.top_cell()
+    top.shapes(layout.layer(*LAYERS["met3"])).insert(kdb.Box(-20000, 0, -19000 + offset, 300))
+    layout.write(str(path))
+    findings = [f for f in check_gds(path) if f.startswith("grid:")]
+    assert bool(findings) == off, findings

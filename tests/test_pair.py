@@ -137,3 +137,11 @@ def test_prim_command_ratio(tmp_path, capsys):
     assert main(["prim", "pair", "--ratio", "2:2:1", "--fingers", "2", "--name", "sinks", "-o", str(tmp_path)]) == 0
     assert "check clean" in capsys.readouterr().out
     assert main(["prim", "pair", "--ratio", "2:1:x", "-o", str(tmp_path)]) == 2
+
+
+@pytest.mark.parametrize("l", [1.005, 0.155, 0.435])
+def test_odd_grid_step_length_is_refused(l):
+    # both gate edges would fall half a grid step off
+    with pytest.raises(TechError, match="whole number of 0.01 um steps"):
+        DiffPair("nfet_01v8", 4, l, 8, "ABBA", 2)
+    assert DiffPair("nfet_01v8", 4, round(l + 0.005, 3), 8, "ABBA", 2).check() == []

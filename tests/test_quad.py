@@ -5,6 +5,7 @@
 import tomllib
 from pathlib import Path
 
+import klayout.db as kdb
 import pytest
 
 import quad_edits
@@ -13,7 +14,7 @@ from jalon.check.extraction import Extraction, Gate, read_layout
 from jalon.check.quad import find_quads, switch_findings
 from jalon.cli import main
 from jalon.prim import ChopperQuad
-from jalon.tech import TechError
+from jalon.tech import LAYERS, TechError
 
 TABLE = tomllib.loads((Path(__file__).parent / "cases" / "quad_checks.toml").read_text())
 CASES = TABLE["case"]
@@ -146,3 +147,30 @@ def test_truncated_quad_is_an_error(tmp_path):
     with pytest.raises(CheckError):
         check_gds(path)
     assert main(["check", str(path)]) == 2
+
+
+@pytest.mark.parametrize("l", [0.155, 0.435])
+def test_odd_grid_step_length_is_refused(l, tmp_path, capsys):
+    with pytest.raises(TechError, match="whole number of 0.01 um steps"):
+        ChopperQuad("nfet_01v8", 4.2, l, 3)
+    assert main(["prim", "quad", "--l", str(l), "-o", str(tmp_path)]) == 2
+    assert len(capsys.readouterr().err.strip().splitlines()) == 1
+
+
+@pytest.mark.parametrize("finger", [0, 1, 2])
+def test_one_finger_ten_nm_longer_is_found(finger, tmp_path):
+    # the finger's poly widened by one grid step on each side
+    quad = ChopperQuad("nfet_01v8", 2, 0.15, 2)
+    path = tmp_path / "quad.gds"
+    quad.gds(path)
+    layout = kdb.Layout()
+    layout.read(str(path))
+    top = layout.top_cell()
+    gates = [s for s in top.shapes(layout.layer(*LAYERS["poly"])).each()
+             if s.box is not None and s.box.height() > s.box.width() and s.box.width() == 150]
+    gates.sort(key=lambda s: s.box.left)
+    box = gates[finger].box
+    gates[finger].box = kdb.Box(box.left - 5, box.bottom, box.right + 5, box.top)
+    layout.write(str(path))
+    findings = check_gds(path)
+    assert any(f.startswith("switch:") and "has L 0.160" in f for f in findings), findings

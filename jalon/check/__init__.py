@@ -6,7 +6,8 @@ import os
 
 from .extraction import CheckError, Extraction, read_layout
 from .markers import parse_markers
-from .nets import port_findings
+from .grid import grid_findings
+from .nets import body_findings, port_findings
 from .passives import capacitor_findings, resistor_findings
 from .quad import find_quads, quad_findings, switch_fingers
 from .ring import ring_findings
@@ -29,7 +30,7 @@ def check_gds(path, cell=None, ring=()):
         raise CheckError(f"{os.fspath(path)}: nothing to judge in cell '{top.name}' (no gate, resistor, "
                          f"capacitor, asked ring or quad marker)")
 
-    findings = port_findings(extraction)
+    findings = grid_findings(extraction) + port_findings(extraction) + body_findings(extraction)
     if gates or markers.quad:
         quads = find_quads(gates)
         findings += dummy_findings(gates, switch_fingers(gates, quads, markers.quad))

@@ -134,8 +134,7 @@ def switch_findings(quad):
                 findings.append(f"switch: {clock} between {' and '.join(sorted(ends))} has {label} "
                                 f"{shape[index]:g}, the other switches {reference:g}")
     for (clock, _), members in ordered:
-        findings += size_findings(members, lambda gate: f"finger of {clock}", "its switch", (("w", "W"),),
-                                  prefix="switch")
+        findings += size_findings(members, lambda gate: f"finger of {clock}", "its switch", prefix="switch")
     return findings
 
 

@@ -139,6 +139,13 @@ def matched_findings(gates, ratio=None):
         counts = [len(group.members) for group in groups]
         listing = ", ".join(f"{group.name} {len(group.members)}" for group in groups)
 
+        # every net of the set on a port
+        roles = [("source", source, "")] + [(role, getattr(group, role), f" of {group.name}")
+                                           for group in groups for role in ("gate", "drain")]
+        for role, net, owner in roles:
+            if net.startswith("$"):
+                findings.append(f"open: the {role} net {net}{owner} on source {source} carries no port label")
+
         # finger counts, in any order of the groups
         if ratio and len(ratio) == len(groups):
             ratio_used = True

@@ -9,7 +9,7 @@ from ..draw import Canvas, cut_positions
 from ..spice import Subcircuit
 from .base import Primitive
 from .ratio import GROUPS, parse_ratio, spread
-from ..tech import RULES, TechError, snap
+from ..tech import RULES, TechError, snap, snap_down, snap_up
 
 MODEL        = "sky130_fd_pr__cap_mim_m3_1"
 DUMMY        = "x"
@@ -24,11 +24,6 @@ SPINE_WIDTH  = 1.6
 SPINE_SPACE  = 0.4
 SPINE_GAP    = 1.0     # outer met4 of the array to the nearest spine
 MARKER_STEP  = 1.5
-
-
-def snap_up(value):
-    grid = RULES["grid"]
-    return round(math.ceil(value / grid - 1e-6) * grid, 3)
 
 
 # ------------------------------------------------------------------------------
@@ -205,7 +200,7 @@ class CapArray(Primitive):
                 x1, y1 = snap(x0 + self.w), snap(y0 + self.l)
                 cx, cy = (x0 + x1) / 2, (y0 + y1) / 2
                 canvas.box("capm", x0, y0, x1, y1)
-                px0, px1 = snap(cx - half_w), snap(cx + half_w)
+                px0, px1 = snap_down(cx - half_w), snap_up(cx + half_w)
                 canvas.box("met4", px0, snap(cy - below), px1, snap(cy + above))
                 columns = cut_positions(x0, x1, size3, RULES["via3_space"], RULES["capm_via3_enclosure"])
                 for vy in self.via3_rows(y0, y1, cy):

@@ -6,7 +6,7 @@ from ..draw import Canvas, Row, draw_row, via1_pad, via2_pad
 from ..spice import Subcircuit
 from .base import Primitive
 from .ratio import GROUPS, parse_ratio, spread
-from ..tech import RULES, TechError, device, snap
+from ..tech import RULES, TechError, device, even_steps, snap
 
 PATTERNS = ("ABBA", "ABBA/BAAB")
 
@@ -29,6 +29,7 @@ class DiffPair(Primitive):
             raise TechError(f"{dev} needs w >= {self.device.min_w} and l >= {self.device.min_l}, got w={w} l={l}")
         if snap(w) != w or snap(l) != l:
             raise TechError(f"w and l must lie on the {RULES['grid']} um grid, got w={w} l={l}")
+        even_steps("l", l)
         if fingers < 2 or fingers % 2:
             raise TechError(f"fingers must be even and at least 2 (two fingers share each drain), got {fingers}")
         if self.ratio:

@@ -8,7 +8,7 @@ from collections import namedtuple
 from ..draw import Canvas, Row, draw_row, via1_pad
 from ..spice import Subcircuit
 from .base import Primitive
-from ..tech import RULES, TechError, device, snap
+from ..tech import RULES, TechError, device, even_steps, snap
 
 PORTS       = ("in_p", "in_n", "out_p", "out_n", "ph1", "ph2", "b")
 ROUTE       = 0.4     # riser, track and core width, wide enough to hold every via pad
@@ -37,6 +37,7 @@ class ChopperQuad(Primitive):
         finger_w = w / fingers
         if snap(finger_w) != round(finger_w, 6) or snap(l) != l:
             raise TechError(f"w/fingers and l must lie on the {RULES['grid']} um grid, got {finger_w:g} and {l}")
+        even_steps("l", l)
         if finger_w < self.device.min_w or l < self.device.min_l:
             raise TechError(f"{dev} needs a finger of w >= {self.device.min_w} and l >= {self.device.min_l}, "
                             f"got w={finger_w:g} l={l}")

@@ -2,7 +2,6 @@
 # ring.py    ptap or ntap guard ring around a cell
 # ==============================================================================
 
-import math
 import os
 import re
 from pathlib import Path
@@ -12,7 +11,7 @@ import klayout.db as kdb
 from ..draw import Canvas, cut_positions
 from ..gds import LayoutError, read_layout
 from ..spice import Subcircuit, read_subcircuit
-from ..tech import LAYERS, RULES, TechError, snap
+from ..tech import LAYERS, RULES, TechError, snap, snap_down, snap_up
 from .base import Primitive
 
 IMPLANT_ENCLOSURE = RULES["implant_enclosure"]
@@ -89,16 +88,6 @@ def ring_layers(kind, width):
 # ------------------------------------------------------------------------------
 # ring drawing
 # ------------------------------------------------------------------------------
-
-def snap_down(value):
-    grid = RULES["grid"]
-    return round(math.floor(value / grid + 1e-6) * grid, 3)
-
-
-def snap_up(value):
-    grid = RULES["grid"]
-    return round(math.ceil(value / grid - 1e-6) * grid, 3)
-
 
 def grow(box, by):
     x0, y0, x1, y1 = box

@@ -53,17 +53,17 @@ dx    = 0.006
 finds = "centroid"
 
 [[case]]
-name  = "b_shifted_4nm"
+name  = "b_shifted_5nm"
 edit  = "shift"
 net   = "gb"
-dx    = 0.004
+dx    = 0.005
 finds = ""
 
 [[case]]
-name  = "a_shifted_4nm"
+name  = "a_shifted_5nm"
 edit  = "shift"
 net   = "ga"
-dx    = 0.004
+dx    = 0.005
 finds = ""
 
 [[case]]
@@ -187,11 +187,11 @@ dx    = 0.006
 finds = "centroid:"
 
 [[case]]
-name  = "ratio221_c_shifted_4nm"
+name  = "ratio221_c_shifted_5nm"
 cell  = "ratio221"
 edit  = "shift"
 net   = "gc"
-dx    = 0.004
+dx    = 0.005
 finds = ""
 
 [[case]]
@@ -203,11 +203,11 @@ dx    = 0.006
 finds = "centroid:"
 
 [[case]]
-name  = "ratio21_a_shifted_4nm"
+name  = "ratio21_a_shifted_5nm"
 cell  = "ratio21"
 edit  = "shift"
 net   = "ga"
-dx    = 0.004
+dx    = 0.005
 finds = ""
 
 # ------------------------------------------------------------------------------
@@ -231,11 +231,11 @@ dw    = 0.006
 finds = "size:"
 
 [[case]]
-name  = "a_notched_4nm"
+name  = "a_notched_5nm"
 edit  = "notch"
 net   = "ga"
 index = 2
-dw    = 0.004
+dw    = 0.005
 finds = ""
 
 [[case]]
@@ -247,11 +247,11 @@ dw    = 0.006
 finds = "size:"
 
 [[case]]
-name  = "b_notched_4nm"
+name  = "b_notched_5nm"
 edit  = "notch"
 net   = "gb"
 index = 1
-dw    = 0.004
+dw    = 0.005
 finds = ""
 
 [[case]]

@@ -62,17 +62,17 @@ dx    = 0.006
 finds = "crossing: out_n has"
 
 [[case]]
-name  = "out_p_met1_4nm_longer"
+name  = "out_p_met1_5nm_longer"
 edit  = "stretch"
 net   = "out_p"
-dx    = 0.004
+dx    = 0.005
 finds = ""
 
 [[case]]
-name  = "out_n_met1_4nm_longer"
+name  = "out_n_met1_5nm_longer"
 edit  = "stretch"
 net   = "out_n"
-dx    = 0.004
+dx    = 0.005
 finds = ""
 
 [[case]]
@@ -113,9 +113,9 @@ dx    = 0.006
 finds = "crossing: out_n has"
 
 [[case]]
-name  = "out_p_paths_traded_4nm"
+name  = "out_p_paths_traded_5nm"
 edit  = "trade"
-dx    = 0.004
+dx    = 0.005
 finds = ""
 
 # One via of a crossing route removed. Each net keeps a via where its twin changes

@@ -49,6 +49,8 @@ The check reads the GDS alone, from `jalon/check/`, one module a rule family: `e
 | rule | limit | finding |
 |---|---|---|
 | two port labels on one net | none | `short:` |
+| every vertex of every drawn shape on the 5 nm grid | exact | `grid:` |
+| every net of a matched group (its source, gates and drains) and every tap's net carries a port label | none | `open:` |
 | one port label on two nets, unless both pieces tap the substrate | none | `open:` |
 | a dummy gate at each end of every transistor row, equal counts at both ends, W, L and pitch of the active fingers, gate tied off | 5 nm | `dummies:` |
 | a gate tied to its own source or drain away from the row ends | none | `tied:` |
@@ -64,7 +66,7 @@ The check reads the GDS alone, from `jalon/check/`, one module a rule family: `e
 | a ring asked by `guard ring ptap`, `guard ring ntap` or `--ring CELL`: its tap diffusion one shape with one hole and its li and met1 over that diffusion likewise | none | `ring open:` |
 | every gate, resistor body and capm of the asked ring's cell inside its hole | none | `ring missing:` |
 
-The 5 nm limit is one grid step, and a difference of exactly that passes. A layout with no gate, resistor, capacitor, asked ring or quad marker is an error, as is an unreadable file or marker, and `jalon check` then exits 2. A closed tap alone runs no rule. The generators refuse, with one line naming the rule, every option that can only give a cell their check rejects: pattern AB, whose centroids lie one unit apart, zero dummies, and resistor ratios with no common-centroid order in one row.
+The 5 nm limit is one grid step, and a difference of exactly that passes. A layout with no gate, resistor, capacitor, asked ring or quad marker is an error, as is an unreadable file or marker, and `jalon check` then exits 2. A closed tap alone runs no rule. The generators refuse, with one line naming the rule, every option that can only give a cell their check rejects: pattern AB, whose centroids lie one unit apart, zero dummies, a gate length of an odd number of grid steps, whose edges would fall off the grid, and resistor ratios with no common-centroid order in one row.
 
 `jalon sensor` prints the junction signal for one percent of soil water, computed from Table I of the reference paper on the soil-moisture interface by the method of section 1 of the plan, beside the paper's 22 uV.
 
