@@ -94,3 +94,34 @@ def test_unlabelled_gate_names_the_clock_it_lost():
              switch("$3", "in_n", "out_p", 4), switch("ph1", "in_n", "out_n", 6)]
     findings = marked_findings(gates, [])
     assert len(findings) == 1 and findings[0].startswith("open: port net ph2 falls into two pieces"), findings
+
+
+# ------------------------------------------------------------------------------
+# quad twins, met1 and met2 exchanged piece by piece
+# ------------------------------------------------------------------------------
+
+class Twins:
+    # stands in for an extraction holding two nets, "a" and "b", on met1 and met2 only
+    dbu = DBU
+
+    def __init__(self, shapes):
+        self.shapes = shapes
+
+    def net_region(self, net, layer):
+        return kdb.Region([kdb.Box(*box) for box in self.shapes.get((net, layer), [])])
+
+    def um(self, value):
+        return value * DBU
+
+
+@pytest.mark.parametrize("b_shapes, found", [
+    ({("b", "met1"): [(0, 0, 1000, 400)]}, False),
+    ({("b", "met2"): [(0, 0, 1000, 400)]}, False),
+    ({("b", "met1"): [(0, 0, 500, 400)], ("b", "met2"): [(500, 0, 1000, 400)]}, True),
+    ({("b", "met2"): [(0, 0, 500, 400)], ("b", "met1"): [(500, 0, 1000, 400)]}, True),
+])
+def test_a_segment_whose_twin_changes_layer_part_way_is_found(b_shapes, found):
+    from jalon.check.quad import mirror_findings
+    twins = Twins({("a", "met1"): [(0, 0, 1000, 400)], **b_shapes})
+    findings = mirror_findings(twins, ("a", "a"), ("b", "b"), kdb.Trans())
+    assert any("partly met1 and partly met2" in f for f in findings) == found, findings
