@@ -46,7 +46,7 @@ The rows follow the review's order of severity.
      - With small switches the switch_4x fault moves the offset by only 3 to 4 uV, and the charge held on the gates through the gap was not budgeted.
      - serious
      - The held-charge term is budgeted, the gap is fixed on its own merits, and the shift is predicted before the fault is written.
-     - open (``jalon:fault-switch_4x``)
+     - the fault switch_4x in ``signoff/chopamp.toml``, which fails offset_nominal at every corner (-60.4 uV at tt against a prediction of -65.0 uV); the hand calculation and the measurement are in the chopped rows datasheet (Chopped gain, offset and supply current), section 6
    * - R5
      - Chopper crossings drawn as pure mirror images pass through one point on one layer and short inp to inn.
      - serious
@@ -71,7 +71,7 @@ The rows follow the review's order of severity.
      - With the offset row at tt only, a clock that stalls at ss_hot would pass every other row.
      - serious
      - The offset row runs 40 samples at each corner, within 6 s a sample.
-     - open (``chopamp:spec:offset``)
+     - ``benches/offset.sp`` on the schematic, 40 samples at each of tt, ss_hot and ff_cold, mean +- 3 sigma within -1.96 to 2.06 uV (the chopped rows datasheet (Chopped gain, offset and supply current), section 3); extraction stays open (``chopamp:spec:offset``)
    * - R10
      - Parallel Optuna workers do not repeat for a given seed.
      - minor
@@ -86,7 +86,7 @@ The rows follow the review's order of severity.
      - The offset bench applied no step, so it could not divide each sample by its own gain, and the start-up measure took any crossing.
      - minor
      - The offset bench ends with a 1 mV step, and start-up settling is the last exit from the band.
-     - open (``chopamp:spec:offset``)
+     - ``benches/offset.sp`` on the schematic, 40 samples at each of tt, ss_hot and ff_cold, mean +- 3 sigma within -1.96 to 2.06 uV (the chopped rows datasheet (Chopped gain, offset and supply current), section 3); extraction stays open (``chopamp:spec:offset``)
    * - R13
      - The pnp model has no process corner, so the cold common mode is 0.818 V at every process, and self-heating at -40 degC is 1.64 uW.
      - minor
@@ -101,12 +101,12 @@ The rows follow the review's order of severity.
      - Only the offset row had mismatch samples, so a gain outside +-0.5 dB under mismatch passed, and the offset bench never reported the gain it divided by.
      - serious
      - The locked row gain_mismatch judges the offset bench's per-sample gain over 40 samples at each corner, and the tail sinks are sized from the kit's matching constant.
-     - open (``chopamp:spec:gain_mismatch``)
+     - ``benches/offset.sp`` prints each sample's gain, and the gain_mismatch row gives 39.81 to 40.21 dB at ss_hot on the schematic (the chopped rows datasheet (Chopped gain, offset and supply current), section 3); extraction stays open (``chopamp:spec:gain_mismatch``)
    * - R16
      - A duty error D of the chopper phases leaves Vos (2D - 1) at the output, so 50.11 % duty takes the whole 10 uV.
      - serious
      - clk runs at 40 kHz with any duty from 25 % to 75 % and is divided by two inside the block, and the crossing clk_duty runs the offset bench at both duty edges.
-     - ``tests/test_clock.py`` runs the divider alone at clk duties of 25 % and 75 %; at tt both phases are high 49.957 % of the period and differ by 0.01 ns; the offset row stays open (``chopamp:spec:offset``)
+     - ``tests/test_clock.py`` runs the divider alone at clk duties of 25 % and 75 %; at tt both phases are high 49.957 % of the period and differ by 0.01 ns. The offset bench at 25 %, 50 % and 75 % duty, 10 samples at tt and ss_hot, gives the same offset within 0.01 uV a sample (the chopped rows datasheet (Chopped gain, offset and supply current), section 5); extraction stays open (``chopamp:spec:offset``)
    * - R17
      - At ss, 1.62 V, 85 degC and 0.55 V input the pair source sits at about 0.11 V, where the tail sink leaves saturation and the noise rises.
      - serious
@@ -121,7 +121,7 @@ The rows follow the review's order of severity.
      - The offset and gain_mismatch rows and the switch_4x fault need 240 chopped runs, expected near 12 s each, which the plan's 6 s a sample did not allow.
      - serious
      - The CI budget counts 12 s a sample, one run serves both rows, and every run is single-threaded.
-     - open (``chopamp:spec:offset``, ``jalon:fault-switch_4x``). R39 revises this budget.
+     - one run per sample serves offset and gain_mismatch in ``signoff/chopamp.toml``; a sample takes 31 to 39 s on one thread (the chopped rows datasheet (Chopped gain, offset and supply current), section 8). R39 revises this budget.
    * - R20
      - The tail sinks need a 2:1 common-centroid array, which no primitive drew, and the rule that groups on one source have equal counts would flag it.
      - serious
@@ -141,12 +141,12 @@ The rows follow the review's order of severity.
      - The tail sink device was not named, and nfet_01v8_lvt's matching constant would take the k term to 3.7 %.
      - minor
      - The tail sinks are nfet_01v8, at 2.3 % for k at 3 sigma.
-     - open (``chopamp:spec:gain_mismatch``)
+     - ``benches/offset.sp`` prints each sample's gain, and the gain_mismatch row gives 39.81 to 40.21 dB at ss_hot on the schematic (the chopped rows datasheet (Chopped gain, offset and supply current), section 3); extraction stays open (``chopamp:spec:gain_mismatch``)
    * - R24
      - Averaging from the step reads the gain 0.7 % low.
      - minor
      - The offset bench waits one chop period after the step before it averages.
-     - open (``chopamp:spec:offset``)
+     - ``benches/offset.sp`` on the schematic, 40 samples at each of tt, ss_hot and ff_cold, mean +- 3 sigma within -1.96 to 2.06 uV (the chopped rows datasheet (Chopped gain, offset and supply current), section 3); extraction stays open (``chopamp:spec:offset``)
    * - R25
      - Unequal coupling of clk and divider edges onto the inputs leaves about 1 uV per fF of difference.
      - minor
@@ -156,7 +156,7 @@ The rows follow the review's order of severity.
      - The chop bench still named a 20 kHz clock.
      - minor
      - The chop bench drives clk at 40 kHz.
-     - open (``chopamp:spec:gain``); the startup bench already drives clk at 40 kHz
+     - ``benches/chop.sp`` drives clk at 40 kHz with 2 ns edges
    * - R27
      - Sizing had no constraint on the tail-ratio spread, so it could pick small sinks.
      - minor
@@ -206,32 +206,32 @@ The rows follow the review's order of severity.
      - The two sensor junctions alone differ by about 100 uV at 1 sigma, which at 3 sigma is 30 times the offset limit, so an offset read against zero fails.
      - minor
      - The offset bench reads offset_uv against the junction difference.
-     - open (``chopamp:spec:offset``)
+     - ``benches/offset.sp`` on the schematic, 40 samples at each of tt, ss_hot and ff_cold, mean +- 3 sigma within -1.96 to 2.06 uV (the chopped rows datasheet (Chopped gain, offset and supply current), section 3); extraction stays open (``chopamp:spec:offset``)
    * - R37
      - The transient decks had been moved to reltol = 1e-4 on the strength of one sample. With a 500 ns step one sample then read 40.62 dB and -9.1 uV instead of 39.99 dB and 0.5 uV, and the divider stopped after one toggle on clk edges of 10 ns to 1 us. A stopped clock still prints 39.99 dB and 0 uV.
      - serious
      - The decks fix reltol = 1e-5, chgtol = 1e-15, a 200 ns step and a 2 ns clk edge. Every transient run counts its ph1 edges, and a row on the count fails a stopped clock.
-     - open (``chopamp:spec:gain``, ``chopamp:spec:offset``). The startup bench already sets reltol = 1e-5, chgtol = 1e-15 and a 200 ns step, but it drives clk with 5 ns edges and counts no ph1 edges.
+     - ``benches/chop.sp`` and ``benches/offset.sp`` set the tolerances, the 200 ns step and the 2 ns clk edge, and the rows chop_clock and offset_clock hold their ph1 edge counts; ``tests/test_benches.py`` shows a held ph1 counting no edge. The startup bench still drives clk with 5 ns edges and counts no ph1 edges.
    * - R38
      - ngspice's ``meas avg`` ends a window at the first time point after ``to``. A +-1 V square wave averaged over one period reads -3.2 mV with the window 300 ns off a time point, and with the output ripple of a 3 sigma first-stage offset the error reaches 23 uV at the input.
      - serious
      - A window spans two clk periods between corners of the clk source, where ngspice always places a time point, and a test of an ideal +-0.6 V square wave must read under 0.1 uV at the input.
-     - open (``chopamp:spec:gain``, ``chopamp:spec:offset``). The startup bench's window, 250 us to 300 us, already spans two clk periods between corners of the clk source.
+     - the windows of both chopped benches start and end on rising clk edges, and ``tests/test_benches.py`` averages an ideal +-0.6 V square wave through them under 0.1 uV at the input
    * - R39
      - A schematic offset sample took 31 to 39 s, not 16 s, so after extraction the 120 samples need about 110 core-minutes, which is 80 minutes of CI on 2 cores.
      - serious
      - The offset rows run on every core. CI is budgeted on the machine that runs it, 38 minutes on 8 cores, and also timed on 2 cores, and that time is recorded until a shorter sample brings it under the specification's 60 minutes.
-     - open (``chopamp:spec:offset``, ``chopamp:spec:offset_nominal``, ``jalon:fault-switch_4x``). The CI times on 8 and on 2 cores are recorded with each landing once the offset bench runs.
+     - the offset rows run on every core in ``.ci/run``; the CI times on 8 and on 2 cores are recorded with each landing
    * - R40
      - startup_cm_hot was locked with low resistance, where it passes narrowly, while high resistance fails it, and a row's ``at`` cannot change the resistor corner.
      - serious
      - A fourth corner, ff_hot, runs ff at 1.98 V and 85 degC with res and cap high.
-     - open (``chopamp:spec:startup_cm``, ``chopamp:spec:gain``, ``chopamp:spec:gain_22uv``, ``chopamp:spec:current``). The sign-off run of the schematic at commit 5dd60eb runs the static and start-up rows at ff_hot, with the figures given under R30. The chopped rows run there once the chop bench is written.
+     - every row runs at ff_hot; the static and start-up figures there are given under R30, and the chop bench gives 39.83 dB and 38.9 uA at ff_hot (the chopped rows datasheet, section 3); startup_cm stays missed there (``chopamp:spec:startup_cm``)
    * - R41
      - Whole-period averaging does not remove all of the offset ripple. A first-stage offset of +4.5 mV gives 40.12 dB and -4.4 uV of residual offset, the same three periods later, where the gain budget allowed 0.5 % and the offset budget 1 to 3 uV.
      - serious
      - The gain and offset budgets carry 1.5 % and 4.5 uV for a first-stage offset of 4.5 mV, and sizing holds that offset under 4.5 mV at 3 sigma.
-     - open (``chopamp:spec:gain_mismatch``, ``chopamp:spec:offset``, ``jalon:size-optuna``)
+     - the offset and gain_mismatch rows on the schematic, within their limits with the first stage's own offset (the chopped rows datasheet, section 3); the sizing constraint stays open (``jalon:size-optuna``)
 
 3 Cases of the second reading
 =============================

@@ -2,6 +2,7 @@
 # test_benches.py    the static benches on stand-ins and on the schematic
 # ==============================================================================
 
+import math
 import os
 import re
 import subprocess
@@ -97,3 +98,89 @@ def test_noise_bench_runs_both_phases_on_the_schematic(tmp_path):
     assert figures["phase_v"][0] == pytest.approx(0.0, abs=0.05)
     assert figures["phase_v"][1] == pytest.approx(1.8, abs=0.05)
     assert len(figures["vn_20k_nv"]) == 2 and all(0 < v < 35 for v in figures["vn_20k_nv"])
+
+
+# ------------------------------------------------------------------------------
+# chopped benches on an ideal chopped stand-in
+# ------------------------------------------------------------------------------
+
+def chopped(bench, tmp_path, stopped=0):
+    return figures_of(run_deck(bench, ROOT / "tests" / "cases" / "chop_standin.spice", tmp_path,
+                               {"vdd": 1.8, "stopped": stopped}))
+
+
+def test_chop_windows_average_the_ripple_away(tmp_path):
+    # A window off a time point would leave part of the +-0.6 V ripple: 10 uV at the
+    # output is 0.1 uV at the input, or 0.02 dB on the 2.2 mV of the 22 uV step.
+    # 0.0008 dB of the 97.8 mV between the last two windows is 9 uV
+    figures = chopped("chop", tmp_path)
+    assert figures["gain_db"] == [pytest.approx(40.0, abs=0.0008)]
+    assert figures["gain22_db"] == [pytest.approx(40.0, abs=0.02)]
+    assert figures["step22_mv"] == [pytest.approx(2.2, abs=0.01)]
+    assert figures["ph1_edges"] == [6.0]
+
+
+def test_offset_windows_read_the_ripple_under_a_tenth_of_a_microvolt(tmp_path):
+    figures = chopped("offset", tmp_path)
+    assert abs(figures["offset_uv"][0]) < 0.1
+    assert figures["gain_db"] == [pytest.approx(40.0, abs=1e-4)]
+    assert figures["ph1_edges"] == [4.0]
+
+
+@pytest.mark.parametrize("bench", ["chop", "offset"])
+def test_a_stopped_clock_shows_no_ph1_edge(bench, tmp_path):
+    assert chopped(bench, tmp_path, stopped=1)["ph1_edges"] == [0.0]
+
+
+# ------------------------------------------------------------------------------
+# chopped gain against k (1 + Rf / Rg) from the operating point
+# ------------------------------------------------------------------------------
+
+# The chop bench's gain at tt, from `signoff run signoff/chopamp.toml` on the
+# schematic at the commit that added the chop bench.
+CHOPPED_GAIN_TT_DB = 39.998
+
+
+def test_chopped_gain_against_the_tail_ratio_and_the_divider(tmp_path):
+    import tomllib
+    from jalon.blocks import schematic
+    design = ROOT / "design" / "chopamp"
+    sizes = tomllib.loads((design / "sizes.toml").read_text())
+    cells = schematic.write(tmp_path / "chopamp.spice", parts=[design / "clock.spice"], design=design)
+
+    def total(name, count):
+        return " + ".join(f"@m.xdut.{name}_{i}.msky130_fd_pr__nfet_01v8[id]" for i in range(1, count + 1))
+
+    deck = f"""* tail currents of chopamp at tt
+.lib {kit_library()} tt
+.temp 27
+.include {cells}
+Vdd vdd 0 1.8
+Vsen vsens 0 1.8
+Vclk clk 0 0
+Ij1 vsens ej1 2u
+Ij2 vsens ej2 2u
+xq1 0 0 ej1 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2 0 0 ej2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xdut vdd 0 ej1 ej2 outp outn outp outn clk chopamp
+Rphase 0 xdut.phase 1k
+.options reltol = 1e-5 vntol = 1e-9 abstol = 1e-14
+.control
+op
+let tail_a = {total("xmta", sizes["tail"]["a_fingers"])}
+let tail_b = {total("xmtb", sizes["tail"]["b_fingers"])}
+let k = tail_a / tail_b
+echo "k = $&k"
+.endc
+.end
+"""
+    (tmp_path / "op.sp").write_text(deck)
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
+    done = subprocess.run(["ngspice", "-b", "op.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=600)
+    k = figures_of(done)["k"][0]
+
+    # both pairs in weak inversion at one current density, so gmA / gmB is the tail ratio
+    ratio = sizes["divider"]["rf_units"]
+    hand = 20 * math.log10(k * (1 + ratio))
+    assert k == pytest.approx(2.0, rel=0.05)
+    assert CHOPPED_GAIN_TT_DB == pytest.approx(hand, abs=0.1)

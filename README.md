@@ -70,7 +70,7 @@ The 5 nm limit is one grid step, and a difference of exactly that passes. A layo
 
 `jalon sensor` prints the junction signal for one percent of soil water, computed from Table I of the reference paper on the soil-moisture interface by the method of section 1 of the plan, beside the paper's 22 uV.
 
-The chopamp schematic is `design/chopamp/chopamp.spice`, a template whose sizes come from `design/chopamp/sizes.toml`. `make chopamp` fills it, writes each finger as its own device line, and appends the clock path of `design/chopamp/clock.spice`. The static testbenches are `benches/noise.sp`, `benches/loop.sp`, `benches/psrr.sp` and `benches/startup.sp`, and `signoff sim signoff/chopamp.toml BENCH --schematic` runs one of them at every corner. The studies behind the sizes are in `design/chopamp/study/` and their records in `doc/`.
+The chopamp schematic is `design/chopamp/chopamp.spice`, a template whose sizes come from `design/chopamp/sizes.toml`. `make chopamp` fills it, writes each finger as its own device line, and appends the clock path of `design/chopamp/clock.spice`. The static testbenches are `benches/noise.sp`, `benches/loop.sp`, `benches/psrr.sp` and `benches/startup.sp`. The chopped testbenches are `benches/chop.sp` (gain at a 22 uV and a 1 mV step, supply current) and `benches/offset.sp` (residual offset over each sample's own gain, 40 mismatch samples at each of tt, ss_hot and ff_cold). Both average over windows of two clk periods that start and end on clk edges, and both count the ph1 edges inside their windows, so that a stopped clock fails its row. `signoff sim signoff/chopamp.toml BENCH --schematic` runs one bench at every corner. The chopped figures are in `doc/chopped.rst`. The studies behind the sizes are in `design/chopamp/study/` and their records in `doc/`.
 
 ## 2 Tools the project needs
 
