@@ -31,7 +31,7 @@ offset_uv is the first window's differential output over the same sample's gain,
 3 Results
 =========
 
-The figures below come from one run, ``signoff run signoff/chopamp.toml`` on the schematic with the benches of this sheet, called the sign-off run below. The chopped rows at the four corners are as follows.
+The figures below come from one run, the ``signoff run signoff/chopamp.toml`` of ``.ci/run`` on a fresh clone of commit 819a25a, called the sign-off run below. The chopped rows at the four corners are as follows.
 
 =======  ======  =========  =======  =========  ==================
 corner   gain    gain_22uv  current  ph1 edges  offset_nominal
@@ -151,7 +151,7 @@ Through pair A the held charge is the largest term at tt, ss_hot and ff_cold, an
 6.4 Measurement
 ---------------
 
-The fault entry of ``signoff/chopamp.toml`` runs offset_nominal at the four corners with the patch applied. The table gives the prediction beside the measured offset.
+The fault entry of ``signoff/chopamp.toml`` runs offset_nominal at the four corners with the patch applied, and the sign-off run counts the fault as caught. The table gives the prediction beside the offset measured in that run.
 
 =======  ============  ============
 corner   predicted     measured
@@ -169,12 +169,12 @@ The prediction treats the source as a linear 13 kOhm, which it is not for these 
 7 Fault unit_dropped
 ====================
 
-The patch ``tests/faults/unit_dropped.patch`` leaves out the Rg unit between fbp and the divider centre, so fbp follows senp through Rf with no current. The fault entry runs the gain row at the four corners. In a fault run of the same benches (``signoff run signoff/chopamp.toml --only faults``, stopped before its verdict) the chop bench read 2.7 dB at tt, 11.3 dB at ss_hot, 29.4 dB at ff_cold and 21.2 dB at ff_hot, far outside 40 dB +-0.5 dB, and the 22 uV step moved the output the wrong way at tt and ff_cold. Whether signoff counts the fault as caught is shown by the sign-off run of each landing. The benches take the size of each output move for the gains, so that a fault that turns the output the wrong way still prints a figure, and step22_polarity judges the sign.
+The patch ``tests/faults/unit_dropped.patch`` leaves out the Rg unit between fbp and the divider centre, so fbp follows senp through Rf with no current. The fault entry runs the gain row at the four corners. In the sign-off run the fault is caught, and the chop bench read 2.7 dB at tt, 11.3 dB at ss_hot, 29.4 dB at ff_cold and 21.2 dB at ff_hot, far outside 40 dB +-0.5 dB, and the 22 uV step moved the output the wrong way at tt and ff_cold. Whether signoff counts the fault as caught is shown by the sign-off run of each landing. The benches take the size of each output move for the gains, so that a fault that turns the output the wrong way still prints a figure, and step22_polarity judges the sign.
 
 8 Cost
 ======
 
-One offset sample of 150 us took 31 to 39 s on one thread in the sign-off run, measured from the times of its run folder's files while eight samples ran side by side. The 120 samples of the three corners took about 10 minutes of the run on 8 cores. The times of the whole ``.ci/run`` on this machine and on 2 cores are recorded with each landing.
+One offset sample of 150 us took 31 to 39 s on one thread, measured from the times of the run folders' files in a run of ``signoff run signoff/chopamp.toml`` on 8 cores of the same benches before commit 819a25a, in which the spec check took 637 s. The times of the whole ``.ci/run`` on this machine and on 2 cores are recorded with each landing.
 
 9 Settling
 ==========
