@@ -169,7 +169,7 @@ The prediction treats the source as a linear 13 kOhm, which it is not for these 
 7 Fault unit_dropped
 ====================
 
-The patch ``tests/faults/unit_dropped.patch`` leaves out the Rg unit between fbp and the divider centre, so fbp follows senp through Rf with no current. The fault entry runs the gain row at the four corners. In the sign-off run the fault is caught, and the chop bench read 2.7 dB at tt, 11.3 dB at ss_hot, 29.4 dB at ff_cold and 21.2 dB at ff_hot, far outside 40 dB +-0.5 dB, and the 22 uV step moved the output the wrong way at tt and ff_cold. Whether signoff counts the fault as caught is shown by the sign-off run of each landing. The benches take the size of each output move for the gains, so that a fault that turns the output the wrong way still prints a figure, and step22_polarity judges the sign.
+The patch ``tests/faults/unit_dropped.patch`` leaves out the Rg unit between fbp and the divider centre, so fbp follows senp through Rf with no current. The fault entry runs the gain row at the four corners. In the sign-off run the fault is caught, and the chop bench read 2.7 dB at tt, 11.3 dB at ss_hot, 29.4 dB at ff_cold and 21.2 dB at ff_hot, far outside 40 dB +-0.5 dB, and the 22 uV step moved the output the wrong way at tt and ff_cold. The benches take the size of each output move for the gains, so that a fault that turns the output the wrong way still prints a figure, and step22_polarity judges the sign.
 
 8 Cost
 ======
