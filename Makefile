@@ -4,6 +4,7 @@
 
 PYTHON_BASE ?= python3
 VENV        ?= .venv
+PYTEST_ARGS ?=
 PYTHON      := $(VENV)/bin/python
 JALON       := $(PYTHON) -m jalon
 OUT         := build/gds
@@ -67,7 +68,7 @@ build/chopamp/chopamp.spice: $(CHOPAMP)/chopamp.spice $(CHOPAMP)/sizes.toml $(CH
 # ------------------------------------------------------------------------------
 
 test: | $(PYTHON)
-	$(PYTHON) -m pytest -q
+	$(PYTHON) -m pytest -q $(PYTEST_ARGS)
 
 clean:
 	rm -rf build

@@ -33,6 +33,7 @@ Cph2d ph2d 0 20f
 * changes state with no clk edge while clk ramps. 1 fC holds for clk edges up
 * to 300 ns; edges of 1 us need 0.1 fC.
 .options reltol = 1e-5 vntol = 1e-9 abstol = 1e-14 chgtol = 1e-15
+.options klu
 
 .control
 set num_threads = 1

@@ -39,6 +39,9 @@ Vphase phase_set 0 {phase_high * vdd}
 Rphase phase_set xdut.phase 1k
 .options reltol = 1e-5 vntol = 1e-9 abstol = 1e-14
 
+* The default solver stays. With .options klu, ngspice 45 runs .noise but leaves
+* inoise_spectrum empty, so every noise figure of this deck would be lost.
+
 .control
 
 * phase low

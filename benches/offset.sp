@@ -4,8 +4,7 @@
 * offset.sp    residual offset over the sample's own gain
 * ==============================================================================
 
-* supply and the 40 kHz clock at a duty of 25 % to 75 %; every window starts and
-* ends on a rising clk edge
+* supply and the 40 kHz clock at a duty of 25 % to 75 %
 .param duty = 0.5
 Vdd  vdd 0 {vdd}
 Vsen vsens 0 {vdd}
@@ -17,21 +16,27 @@ Ij2 vsens ej2 2u
 xq1 0 0 ej1 sky130_fd_pr__pnp_05v5_W3p40L3p40
 xq2 0 0 ej2 sky130_fd_pr__pnp_05v5_W3p40L3p40
 
-* the 1 mV step on a rising clk edge, one clk period before the second window
-Vstep inp ej1 pwl(0 0 75u 0 75.002u 1m)
+* the 1 mV step at the end of the first window, half a clk period before the second
+Vstep inp ej1 pwl(0 0 62.5u 0 62.502u 1m)
 
 xdut vdd 0 inp ej2 outp outn outp outn clk chopamp
 Cp outp 0 2p
 Cn outn 0 2p
 
 .options reltol = 1e-5 vntol = 1e-9 abstol = 1e-14 chgtol = 1e-15
+.options klu
 
 .control
-tran 50n 150u 0 200n
+tran 50n 125u 0 200n
 let out = v(outp) - v(outn)
 let junctions = v(ej1) - v(ej2)
-meas tran out_zero avg out from=25u to=75u
-meas tran out_step avg out from=100u to=150u
+
+* window averages over one chop period each
+meas tran out_zero integ out from=12.5u to=62.5u
+let out_zero = out_zero / 50u
+meas tran out_step integ out from=75u to=125u
+let out_step = out_step / 50u
+
 * The junctions' own mismatch is read at the operating point, before any clock edge.
 * Their average in the window would also hold the charge that the input switches
 * inject into them, which is the block's own offset.
@@ -48,7 +53,7 @@ let high = v(xdut.ph1) gt {vdd} / 2
 let last = length(high) - 1
 let flips = abs(high[1,last] - high[0,last - 1])
 let after = time[1,last]
-let inside = (after gt 25u) * (after le 75u) + (after gt 100u) * (after le 150u)
+let inside = (after gt 12.5u) * (after le 62.5u) + (after gt 75u) * (after le 125u)
 let ph1_edges = mean(flips * inside) * last
 
 echo "offset_uv = $&offset_uv"

@@ -23,6 +23,7 @@ Bgb gb 0 V = {vcm} + 1e8 * (i(Vda) - i(Vdb))
 Xdut da db ga gb s 0 pair
 
 .options reltol = 1e-5 vntol = 1e-9 abstol = 1e-14
+.options klu
 .control
 op
 let vos_mv = 1000 * (v(gb) - v(ga))

@@ -32,6 +32,7 @@ Cn outn 0 2p
 Vphase phase_set 0 {phase_high * vdd}
 Rphase phase_set xdut.phase 1k
 .options reltol = 1e-5 vntol = 1e-9 abstol = 1e-14
+.options klu
 
 .control
 foreach high 0 1

@@ -24,6 +24,7 @@ Cp outp 0 2p
 Cn outn 0 2p
 
 .options reltol = 1e-5 vntol = 1e-9 abstol = 1e-14 chgtol = 1e-15
+.options klu
 
 .control
 tran 50n 300u 0 200n uic
@@ -31,9 +32,12 @@ let cm = (v(outp) + v(outn)) / 2
 let incm = (v(inp) + v(inn)) / 2
 
 * final value: the mean over the last whole chop period
-meas tran cm_final avg cm from=250u to=300u
-meas tran incm_final avg incm from=250u to=300u
-meas tran idd_avg avg i(vdd) from=250u to=300u
+meas tran cm_final integ cm from=250u to=300u
+let cm_final = cm_final / 50u
+meas tran incm_final integ incm from=250u to=300u
+let incm_final = incm_final / 50u
+meas tran idd_avg integ i(vdd) from=250u to=300u
+let idd_avg = idd_avg / 50u
 * last exit from the 50 mV band: the latest time found outside it
 let outside = abs(cm - cm_final) > 0.05
 let settle_us = 1e6 * vecmax(time * outside)

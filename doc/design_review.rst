@@ -9,7 +9,7 @@ Design review table
 1 Scope
 =======
 
-This table carries the findings of the design review of the chopamp plan into the project. R1 to R14 come from the first review, R15 to R18 from the second, and R19 to R29 from the review of the changed plan. R30 to R36 come from the measurements of the built work, and R37 to R41 from the review of the plan that those measurements changed. Each row gives the failing case, its severity, the fix made in the plan, and the test or run that now covers it. A row marked open is not yet covered in full, and its item stays in ``signoff/pending`` under the name given.
+This table carries the findings of the design review of the chopamp plan into the project. R1 to R14 come from the first review, R15 to R18 from the second, and R19 to R29 from the review of the changed plan. R30 to R36 come from the measurements of the built work, and R37 to R41 from the review of the plan that those measurements changed. R42 to R46 come from the measurements of the chopped benches and the check, and R47 to R52 from the review of the block layout plan. The figures in the failing cases of R42 to R52 are the review's own, measured outside the project, and no run of the project made them. Each row gives the failing case, its severity, the fix made in the plan, and the test or run that now covers it. A row marked open is not yet covered in full, and its item stays in ``signoff/pending`` under the name given.
 
 Each figure from a run of the project names that run. The sign-off run of the schematic at commit 5dd60eb is ``signoff run signoff/chopamp.toml`` at that commit, with no layout drawn, over the four corners tt, ss_hot, ff_cold and ff_hot. Section 4 gives the figures of that run that no row of the pending list can hold.
 
@@ -193,10 +193,10 @@ The rows follow the review's order of severity.
      - A generator refuses every option that its check must reject, and the least centroid offset one row allows is computed, reached by the generator and held by the check.
      - the generator cases of ``tests/test_pair.py``, ``tests/test_quad.py``, ``tests/test_resarray.py`` and ``tests/test_ratio.py`` (the least offset against every order of rows up to 9 units), and the least-offset cases of ``tests/test_check_passives.py``. A sweep of 1700 random generator calls (seed 11) outside the repository found two more kinds of cell that a generator drew and its check rejected, gate lengths of an odd number of grid steps and narrow capacitor units of an odd number of steps; the first is now refused and the second drawn on the grid
    * - R34
-     - The two crossings of a quad are equal in length but not in extracted capacitance, with 11.20 against 11.00 fF to ground and 0.100 against 0.083 fF to ph1 at 5/0.15 um.
+     - The two crossings of a quad are equal in length but not in extracted capacitance. With the generator of 656e457, the 20/0.15 um quad of CH_in and CH_fb gives out_p 1.9906 fF and out_n 1.8087 fF to ground, 10.1 % apart, in the quad capacitance study run on that commit with the study of f0a342b added (run folder ``build/study/quad_capacitance/20261223-063127`` of that tree).
      - minor
      - The offset budget has a line for it, and every quad is measured after extraction and held within 1 % to ground and 5 % to each clock.
-     - the quad capacitance study (``design/chopamp/study/quad_capacitance.py``), recorded in the chopper quad datasheet, section 5: after the mend of the crossing core every quad the project builds holds out_p against out_n within 0.03 % to ground and 0.00 % to each clock line after extraction
+     - the quad capacitance study (``design/chopamp/study/quad_capacitance.py``), recorded in the chopper quad datasheet, section 5. After the mend of the crossing core, its run at commit f0a342b (``build/study/quad_capacitance/20261223-063127``) holds out_p against out_n in every quad the project builds within 0.022 % to ground and 0.000 % to each clock line after extraction.
    * - R35
      - The kit's transistor model gives the input pairs a channel noise of 1.27 to 1.33 times 4kT gm, so a hand budget with textbook factors reads about 24 % below ngspice.
      - minor
@@ -215,8 +215,8 @@ The rows follow the review's order of severity.
    * - R38
      - ngspice's ``meas avg`` ends a window at the first time point after ``to``. A +-1 V square wave averaged over one period reads -3.2 mV with the window 300 ns off a time point, and with the output ripple of a 3 sigma first-stage offset the error reaches 23 uV at the input.
      - serious
-     - A window spans two clk periods between corners of the clk source, where ngspice always places a time point, and a test of an ideal +-0.6 V square wave must read under 0.1 uV at the input.
-     - the windows of both chopped benches start and end on rising clk edges, and ``tests/test_benches.py`` averages an ideal +-0.6 V square wave through them under 0.1 uV at the input
+     - A window spans two clk periods. Its ends were first placed on corners of the clk source, and that is not safe. ``meas avg`` takes only the time points inside its window, with no interpolation at its ends, and a pulse corner is a time point only to within floating-point residue. R42 replaces the window rule.
+     - superseded by R42. Every window average is now an integral over the window divided by its length, and ``tests/test_windows.py`` holds an ideal square wave through each bench's windows.
    * - R39
      - A schematic offset sample took 31 to 39 s, not 16 s, so after extraction the 120 samples need about 110 core-minutes, which is 80 minutes of CI on 2 cores.
      - serious
@@ -232,6 +232,61 @@ The rows follow the review's order of severity.
      - serious
      - The gain and offset budgets carry 1.5 % and 4.5 uV for a first-stage offset of 4.5 mV, and sizing holds that offset under 4.5 mV at 3 sigma.
      - the offset and gain_mismatch rows on the schematic, within their limits with the first stage's own offset (the chopped rows datasheet, section 3); the sizing constraint stays open (``jalon:size-optuna``)
+   * - R42
+     - R38 had the window rule backwards. ngspice's ``meas avg`` takes only the time points inside its window, with no interpolation at its ends, and a pulse corner is a time point only to within floating-point residue, so a window placed on clk corners is not safe. A +-1 V, 20 kHz square wave averaged over one period reads -6.9 mV over 225 to 275 us and -3.6 uV over 175 to 225 us, with both windows on pulse corners. The chopped rows datasheet (Chopped gain, offset and supply current), section 9, gives a late window that reads high, with no explanation.
+     - serious
+     - Every window average is ``meas tran X integ EXPR from=A to=B`` divided by (B - A).
+     - every window average of the chop, offset and startup benches and of the chopped settling study is an integral over the window divided by its length. ``tests/test_windows.py`` runs each bench's own window code on an ideal +-0.6 V square wave at every window position the bench uses and at one position off the corners, and holds each under 10 uV at the output. Its ``avg`` case at 225 to 275 us shows the error.
+   * - R43
+     - The offset and gain_mismatch rows ran at three of the four corners, with ff_hot left out for CI time, although the specification holds every binding row at every corner and R9 asked for every corner. ff_hot is the fast, hot, high-supply case, where clock charge and well leakage are largest.
+     - serious
+     - The lock runs both rows at every corner.
+     - the offset and gain_mismatch rows run 40 samples at each of tt, ss_hot, ff_cold and ff_hot on the schematic (``signoff/chopamp.limits.toml``, the lock). Open until extraction (``chopamp:spec:offset``, ``chopamp:spec:gain_mismatch``).
+   * - R44
+     - Twelve one-line changes of the check code pass every check test. Among them, ``count != 4`` turned into ``count < 4`` lets a quad with five switches pass, the tests of dummy pitch and dummy W are dropped, the y coordinate of the centroids is ignored, and the resistor centroid tolerance is set to 4.5 nm.
+     - serious
+     - Every rule has a case just past its limit and one exactly at an inclusive limit, in both orders where it compares two sides.
+     - the cases just past and at each rule's limit in ``tests/test_check_*.py``. Each of the twelve one-line changes is applied to a copy of the check and shown caught (``tests/cases/check_mutations/``).
+   * - R45
+     - The stand-in tests of the chopped benches pin neither the junction term of offset_uv, nor idd_ua, nor the sign of step22_mv. ``+5*junction_dc`` in place of ``-junction_dc``, a supply current of the wrong sign and an absolute step all pass.
+     - minor
+     - The stand-ins have unequal junctions, a known supply current and an inverting gain.
+     - the stand-ins with unequal junctions, a known supply current and an inverting gain in ``tests/test_benches.py``, each shown to catch its change of the bench (``tests/cases/bench_mutations/``).
+   * - R46
+     - A 1:2:3 resistor array of 6 units with a unit of the third group moved from the middle to the left end leaves the second group half a pitch off the centre, where one row allows it on the centre, and the check judges it clean.
+     - minor
+     - Each resistor group is held to the least offset that one row allows for that group.
+     - the check holds each resistor group to the least offset one row allows for that group, with the 1:2:3 case in ``tests/test_check_passives.py``.
+   * - R47
+     - The check takes every net that all fingers share as a source. Pair A and pair B share their drains, so the input pairs give "counts: fingers on source fn differ (gap 16, gbn 8)" and a centroid finding of 10 um, and a 2:2:1:1 marker finds no source with four groups. The divider, with its taps joined inside the cell, reads as one resistor group.
+     - serious
+     - The marker names each matched set's source net and ratio, and the check judges those sets. The divider is checked with the ends of each group as ports and its taps joined one level up.
+     - open (``jalon:check-block-sets``).
+   * - R48
+     - The schematic has ten diode-connected devices. A diode finger in a row with dummies gives "tied: gate ... is tied to its own drain", a mirrored second-stage row gives counts and centroid findings of up to 21.1 um, and the tail array has five groups where DiffPair takes four.
+     - serious
+     - A finger with its gate tied to its drain is an active diode. Cells of the row primitive carry a ``row`` marker, under which only the dummy, open, short and grid rules run. DiffPair takes five groups.
+     - open (``jalon:check-block-sets``).
+   * - R49
+     - With the check inside ``make``, the copy of the block for the fault switch_4x cannot be built, because the check rejects a quad with one wide switch, and sign-off counts a failed build as no catch. The fault unit_dropped runs the same risk.
+     - serious
+     - The check runs in the tests and in ``make check``, never in a target that builds a GDS.
+     - open until the faults are caught on the drawn block (``jalon:layout-cells``, ``jalon:block-layout``). The check will run in the tests and in ``make check``, never in a target that builds a GDS.
+   * - R50
+     - The CI budget took the 20 % cuts off twice. Taken off once, the estimate for CI on 2 cores after extraction is 106 minutes if an extracted sample with resistance and capacitance takes 1.3 times a schematic sample, and 119 minutes at 1.5 times, against CI's hard limit of 120 minutes.
+     - serious
+     - The budget is restated. Extraction keeps resistance and capacitance only while CI on 2 cores stays under 100 minutes, and takes capacitance alone otherwise.
+     - the CI times on 8 and on 2 cores are given in each closing note. Open until the 2-core time is under the specification's 60 minutes (``jalon:ci-two-core-time``).
+   * - R51
+     - CapArray refuses two Miller capacitors of one 22.4 um unit each, because two odd groups cannot both take the centre.
+     - minor
+     - Each capacitor is made of four or more equal units, so the two Miller capacitors are 4 units of 11.2 um each, which draw 1304 um2 together.
+     - open (``jalon:layout-cells``, the miller cell).
+   * - R52
+     - The area table undercounts at the real sizes. The divider at a W of 2 um draws 9984 um2, the tail array 3313 um2 without its ring and each quad with isolated bodies about 1100 um2, so the block comes to about 36000 um2.
+     - minor
+     - The plan carries the generators' footprints, keeps each cell's area beside its estimate, and sizes with the footprints.
+     - open (``jalon:layout-cells``, ``chopamp:spec:area``).
 
 3 Cases of the second reading
 =============================

@@ -65,27 +65,22 @@ The check (``jalon/check/quad.py``) holds each net of the pair against the mirro
 5.1 What was found
 ------------------
 
-Before this change the whole out_n route was the mirror of out_p's with met1 and met2 exchanged, with a jog that made each net's met1 and met2 equally long. Equal lengths do not give equal capacitance. Met1 lies closer to the substrate than met2 and has a larger area and fringe capacitance (25.78 aF/um\ :sup:`2` and 40.57 aF/um against 17.5 and 37.76). Under the exchange, each piece of one net is on the other layer in the other net, and it meets different neighbours there. Equal lengths of each layer could only balance if every met1 piece of out_p had a met1 piece of out_n in the same surroundings, and the route had none.
+Before this change the whole out_n route was the mirror of out_p's with met1 and met2 exchanged, with a jog that made each net's met1 and met2 equally long. Equal lengths do not give equal capacitance. Met1 lies closer to the substrate than met2, and the extraction rules of the kit's Magic technology file give it a larger area and fringe capacitance (25.78 aF/um\ :sup:`2` and 40.57 aF/um against 17.5 and 37.76). Under the exchange, each piece of one net is on the other layer in the other net, and it meets different neighbours there. Equal lengths of each layer could only balance if every met1 piece of out_p had a met1 piece of out_n in the same surroundings, and the route had none.
 
-The figures below come from the 0.42/0.15 um probe at 5dd60eb, the generator in which the issue was measured. Extracted with the rows removed, the route alone gave out_p 1.089 fF and out_n 1.017 fF to the substrate. With the rows present, cutting the route at its vias gave these capacitances to ground:
+The before run of section 5.4 shows the result. In the 20/0.15 um quad of CH_in and CH_fb, out_p had 1.9906 fF and out_n 1.8087 fF to ground, 10.1 % apart, and every quad of that run missed the 1 % ground limit. All but the three 20/0.15 um quads also missed the 5 % limit to ph1. The same rules couple facing edges on one layer up to 8 um apart (their sidehalo of 8 um), so in small quads the clock line seen through the gap between S3 and S4 can couple to the lower track.
 
-* on the upper track, 0.403 fF for out_p's met1 against 0.200 fF for out_n's met2;
-* on the lower track, 0.251 fF for out_p's met2 against 0.389 fF for out_n's met1.
-
-out_p's met2 on the lower track also coupled 18.7 aF to ph1 through the gap between S3 and S4, and out_n's met1 there coupled nothing. The sky130 extraction rules couple facing edges on one layer up to 8 um apart (sidehalo 8 in ``sky130A.tech``).
-
-The suspect named in the issue, the rows' met1 straps and met2 buses above the upper track, is part of the cause but not all of it. Moving the tracks 1.8 um further from the rows took the probe's ground difference from 10.9 % to 5.9 %, and left its ph1 difference at 48 %.
+An earlier probe at 5dd60eb cut the route at its vias and moved its tracks away from the rows, to find which neighbours make the difference. It kept no deck that can be rerun from that commit, so its figures are not given here.
 
 5.2 The change
 --------------
 
-The layers are now exchanged only in the core (section 4). Everything else is the mirror of the other net on the same layer, so it cannot differ. The core is symmetric about its own middle with the nets exchanged, so it gives both nets the same capacitance as long as its surroundings look the same from above and from below. The rows and the clock lines are only above it. The track depth rule of section 4 keeps them apart from the core: beyond the halo for the clock line in the gap, and far enough for the rows' bottoms to have no measurable effect.
+The layers are now exchanged only in the core (section 4). Everything else is the mirror of the other net on the same layer, so it cannot differ. The core is symmetric about its own middle with the nets exchanged, so it gives both nets the same capacitance as long as its surroundings look the same from above and from below. The rows and the clock lines are only above it. The track depth rule of section 4 keeps them apart from the core, beyond the halo for the clock line in the gap, and far enough for the rows' bottoms to have no measurable effect.
 
-Three other drawings were measured and left:
+Three other drawings were tried and left. Their runs were not kept, so no figure of theirs is given.
 
-* the same core 0.6 um below the taps, which missed ground by up to 2.1 % and ph1 by up to 32 %;
-* that core under extended out buses that hide the clock line, which held ph1 to 3 % but missed ground by up to 2.5 %;
-* an upright core in a wider gap between S3 and S4, which held all limits (0.4 % and 1.4 %). Its two connectors lie at two heights, though, which the check's piece-by-piece mirror rule rejects.
+* The same core 0.6 um below the taps missed the limits.
+* That core under extended out buses that hide the clock line missed the ground limit.
+* An upright core in a wider gap between S3 and S4 has its two connectors at two heights, which the check's piece-by-piece mirror rule rejects.
 
 5.3 Method
 ----------
@@ -99,12 +94,12 @@ CH_in and CH_fb are both ``chquad_in``, one drawing. The block layout is not dra
 
 ``signoff extract`` takes only cells of a configuration (or of the kit), so the study writes ``quads.toml`` into its run folder and extracts from it. The study then reads the capacitance of out_p and out_n to ground and to each clock line from each extracted netlist. Ground is the body b, plus Magic's substrate node where it is apart from b (in pfet quads). The reader fails on a missing, cut or garbled file and on a net or net pair that is not there, rather than reading zero. The study holds out_p against out_n within 1 % to ground and 5 % to each clock line, taken against the smaller of the two, and exits 1 when a quad misses. It writes ``report.txt`` and ``figures.csv`` into ``build/study/quad_capacitance/<timestamp>/``.
 
-As a hand check, a lone met1 wire of 20 by 0.4 um, 30 um from its tap, extracts to 1.8615 fF. The kit's constants give 8 um\ :sup:`2` at 25.78 aF/um\ :sup:`2` plus 40.8 um at 40.57 aF/um, also 1.8615 fF (``tests/test_quad_capacitance.py`` on the recorded netlist).
+As a hand check, the kit's constants give a lone met1 wire of 20 by 0.4 um 8 um\ :sup:`2` at 25.78 aF/um\ :sup:`2` plus 40.8 um at 40.57 aF/um, 1.8615 fF. ``tests/test_quad_capacitance.py`` holds a recorded extraction of such a wire, 30 um from its tap, to that figure within 2 %, and holds half of it, twice it, and the area or fringe term alone outside that band.
 
 5.4 Figures
 -----------
 
-Capacitance in fF, before the change (generator at 656e457) and after it. The difference is the absolute difference over the smaller value. A figure outside its limit is marked with an asterisk.
+The table gives the capacitance in fF before the change and after it. The difference is the absolute difference over the smaller value. A figure outside its limit is marked with an asterisk.
 
 ==========  ========  ========================  ========================  ========================
 quad        run       ground out_p / out_n      ph1 out_p / out_n         ph2 out_p / out_n
@@ -123,7 +118,7 @@ probe_20    before    1.9906 / 1.8087 10.1 %*   0.2754 / 0.2754 0.02 %    0.2595
 probe_20    after     1.9947 / 1.9947 0.00 %    0.2752 / 0.2752 0.00 %    0.2595 / 0.2595 0.00 %
 probe_5     before    2.6072 / 2.3835 9.39 %*   0.0995 / 0.0835 19.2 %*   0.0714 / 0.0721 0.95 %
 probe_5     after     2.9578 / 2.9581 0.01 %    0.0827 / 0.0827 0.00 %    0.0709 / 0.0709 0.00 %
-probe_042   before    1.4112 / 1.3068 7.99 %*   0.0480 / 0.0293 64.2 %*   0.0157 / 0.0162 2.99 %
+probe_042   before    1.4112 / 1.3068 7.98 %*   0.0480 / 0.0293 64.2 %*   0.0157 / 0.0162 2.99 %
 probe_042   after     1.8238 / 1.8239 0.01 %    0.0286 / 0.0286 0.00 %    0.0155 / 0.0155 0.00 %
 ==========  ========  ========================  ========================  ========================
 
@@ -138,25 +133,25 @@ The drawings are:
 
 ``_hd`` marks half dummies.
 
-The issue quoted each net's total capacitance at 5dd60eb (for example 11.20 against 11.00 fF for the 20/0.15 um probe). This table splits ground from the clocks, and its before run uses 656e457, whose generator had since added landing vias.
+Both runs were made anew for this sheet, on one core, while the project stood at commit f0a342b. They replace the runs at 2b5e261 and on a copy of 656e457 that the sheet gave before. The before run draws with the generator of 656e457. Its tree is ``git archive 656e457`` unpacked into a folder, with ``design/chopamp/study/quad_capacitance.py`` of f0a342b copied in. Each run is ``python design/chopamp/study/quad_capacitance.py`` from the root of its tree, followed there by ``signoff run RUN/quads.toml -j 1 --only drc,lvs --out RUN/signoff``, with RUN its run folder. The runs are listed below.
 
-Runs:
+======  ============================================  ==============================================================
+run     code                                          run folder
+======  ============================================  ==============================================================
+before  656e457, with the study of f0a342b added      build/study/quad_capacitance/20261223-063127 of that tree
+after   f0a342b                                       build/study/quad_capacitance/20261223-063127
+======  ============================================  ==============================================================
 
-==========  ===============================================  =========================================  ================================================================
-run         command                                          commit                                     run folder
-==========  ===============================================  =========================================  ================================================================
-before      python design/chopamp/study/quad_capacitance.py  656e457 (a copy, with the study added)     build/study/quad_capacitance/20261223-012224 of that copy
-after       python design/chopamp/study/quad_capacitance.py  2b5e261                                    build/study/quad_capacitance/20261223-013323
-==========  ===============================================  =========================================  ================================================================
+The before run exits 1 and the after run exits 0. The before run's report gives no commit, because the unpacked tree holds no repository. The after run's report marks f0a342b as having local changes, which were edits of the chopamp sign-off files that the study does not read.
 
-The before run exits 1 and the after run exits 0. The capacitor lines of the example quad from the before run and from a run of the same generator before it was committed (20261223-012222, with figures equal to the after run) are kept in ``tests/cases/quad_capacitance_before.spice`` and ``quad_capacitance_after.spice``, and the tests hold the first to miss and the second to pass.
+The capacitor lines of the example quad from two earlier runs are kept in ``tests/cases/quad_capacitance_before.spice`` and ``quad_capacitance_after.spice``, and each file's header names its run. Read with the study's reader, they give the example rows of the table above, and the tests hold the first to miss and the second to pass.
 
 5.5 What it costs and what it leaves out
 ----------------------------------------
 
-The change deepens the route of small quads, whose clock line is close to the rows. The example quad grows from 85.5 to 142.2 um\ :sup:`2`. CH_out grows from 72.7 to 104.4 um\ :sup:`2` (99.0 to 142.2 with half dummies) and CH_in from 158.2 to 173.5 um\ :sup:`2` (232.5 to 255.0). These are the figures of ``signoff run`` on each run's configuration. The longer risers and the core add up to 0.5 fF to ground on an output, the same on both.
+The change deepens the route of small quads, whose clock line is close to the rows. In the signoff runs of section 5.4 the example quad grows from 85.5 to 142.2 um\ :sup:`2`. CH_out grows from 72.7 to 104.4 um\ :sup:`2` (99.0 to 142.2 with half dummies) and CH_in from 158.2 to 173.5 um\ :sup:`2` (232.5 to 255.0). DRC and LVS pass for every quad of both runs. The longer risers and the core move an output's capacitance to ground by -0.014 to +0.575 fF, the most being out_n of probe_5, and after the change the two outputs of each quad agree within 0.022 %.
 
-Mirror symmetry makes the two nets equal for any extraction. The core's balance, though, rests on the 8 um halo of Magic's rules: a field solver would still see a small coupling from the clock line beyond it. DRC and LVS of every quad in the table pass (``signoff run`` on the study's ``quads.toml`` with ``--only drc,lvs``), as do DRC, LVS and PEX of the example cells in ``signoff/prims.toml``.
+Mirror symmetry makes the two nets equal for any extraction. The core's balance, though, rests on the 8 um halo of Magic's rules, and a field solver would still see a small coupling from the clock line beyond it.
 
 Not measured:
 
@@ -164,4 +159,4 @@ Not measured:
 * mismatch;
 * corners other than the typical extraction rules;
 * the block's own wiring to the quads;
-* pfet quads outside this table. Probed at 9/0.35 um and 2/1 um, these agree to within 0.04 % to ground and 0.00 % to the clocks.
+* pfet quads, none of which is in the table.

@@ -18,11 +18,12 @@ def kit_library():
     return Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
 
 
-def run_deck(bench, cells, folder, params):
+def run_deck(bench, cells, folder, params, deck=None):
     # The same deck that sign-off runs, with the models and cells it would supply. Like
-    # sign-off, the parameters go after the deck, where a later .param wins.
+    # sign-off, the parameters go after the deck, where a later .param wins. A test
+    # that changes the deck passes its changed copy as deck.
     lines = [f"* {bench} on a stand-in", f".lib {kit_library()} tt", ".temp 27", f".include {cells}"]
-    deck = (ROOT / "benches" / f"{bench}.sp").read_text().split("\n", 1)[1]
+    deck = Path(deck or ROOT / "benches" / f"{bench}.sp").read_text().split("\n", 1)[1]
     deck = re.sub(r"^\.end\s*$", "", deck, flags=re.M)
     tail = [f".param {name} = {value}" for name, value in params.items()] + [".end"]
     (folder / "run.sp").write_text("\n".join(lines) + "\n" + deck + "\n".join(tail) + "\n")
@@ -130,6 +131,116 @@ def test_offset_windows_read_the_ripple_under_a_tenth_of_a_microvolt(tmp_path):
 @pytest.mark.parametrize("bench", ["chop", "offset"])
 def test_a_stopped_clock_shows_no_ph1_edge(bench, tmp_path):
     assert chopped(bench, tmp_path, stopped=1)["ph1_edges"] == [0.0]
+
+
+# ------------------------------------------------------------------------------
+# chopped figures on a stand-in of known offset, load, supply and sign
+# ------------------------------------------------------------------------------
+
+KNOWN_STANDIN  = ROOT / "tests" / "cases" / "chop_standin_known.spice"
+MUTATIONS      = ROOT / "tests" / "cases" / "bench_mutations"
+
+OWN_OFFSET_UV  = 37.0
+LOAD_UA        = 0.2
+JUNCTION_UA    = 2.0
+SUPPLY_UA      = 43.0
+BOLTZMANN_Q    = 8.617333e-5
+KELVIN_27      = 300.15
+
+# case          bench     stand-in parameters
+KNOWN_CASES = {
+    "offset":    ("offset", {"standin_offset": OWN_OFFSET_UV * 1e-6, "standin_load": LOAD_UA * 1e-6}),
+    "supply":    ("chop",   {"standin_supply": SUPPLY_UA * 1e-6}),
+    "inverting": ("chop",   {"standin_gain": -100}),
+}
+
+
+def known(case, folder, deck=None):
+    bench, params = KNOWN_CASES[case]
+    folder.mkdir(exist_ok=True)
+    return figures_of(run_deck(bench, KNOWN_STANDIN, folder, {"vdd": 1.8, **params}, deck))
+
+
+def offset_is_the_own_offset(figures):
+    # The junctions stand 2.7 mV apart, so any part of that difference left in
+    # offset_uv misses the 0.1 uV allowed here by thousands of microvolts.
+    assert figures["offset_uv"] == [pytest.approx(OWN_OFFSET_UV, abs=0.1)]
+
+
+def idd_is_the_drawn_current(figures):
+    # a read at one time point instead of the average would be 25 % off
+    assert figures["idd_ua"] == [pytest.approx(SUPPLY_UA, abs=0.01)]
+
+
+def step22_goes_down(figures):
+    assert figures["step22_mv"] == [pytest.approx(-2.2, abs=0.01)]
+
+
+def mutated(patch, folder):
+    # The hunk's - line is swapped for its + line as text, with free spacing between
+    # words, so that the lead's edits elsewhere in the deck leave the patch applicable.
+    text = patch.read_text()
+    bench = re.search(r"^--- a/benches/(\w+)\.sp$", text, re.M).group(1)
+    body = text.split("\n+++ ", 1)[1]
+    removed = re.findall(r"^-(.*)$", body, re.M)
+    added = re.findall(r"^\+(.*)$", body, re.M)
+    deck = (ROOT / "benches" / f"{bench}.sp").read_text()
+    assert removed and len(removed) == len(added), f"{patch.name}: no one-for-one hunk"
+    for old, new in zip(removed, added):
+        words = re.findall(r"\w+|\S", old)
+        pattern = r"^[ \t]*" + r"[ \t]*".join(map(re.escape, words)) + r"[ \t]*$"
+        deck, count = re.subn(pattern, lambda match: new, deck, flags=re.M)
+        assert count == 1, f"{patch.name}: {old!r} found {count} times in benches/{bench}.sp"
+    copy = folder / f"{bench}.sp"
+    copy.write_text(deck)
+    return bench, copy
+
+
+def test_offset_is_the_stand_ins_own_offset_with_parted_junctions(tmp_path):
+    figures = known("offset", tmp_path)
+    offset_is_the_own_offset(figures)
+    assert figures["gain_db"] == [pytest.approx(40.0, abs=1e-4)]
+
+
+def test_the_load_parts_the_junctions_by_kt_over_q_ln_of_the_currents(tmp_path):
+    # By hand: the 0.2 uA load leaves 1.8 uA of the 2 uA in the inp junction, so ej1
+    # sits kT/q ln(2 / 1.8) = 2.72 mV under ej2 at 27 degC. The kit's pnp has an
+    # emission coefficient of 1.0009 and a base current besides, hence the 5 %.
+    # The copy of the deck only adds an echo of junction_dc.
+    deck = (ROOT / "benches" / "offset.sp").read_text()
+    deck, count = re.subn(r"^\.endc", 'echo "junction_dc = $&junction_dc"\n.endc', deck, flags=re.M)
+    assert count == 1
+    (tmp_path / "offset.sp").write_text(deck)
+    figures = known("offset", tmp_path / "run", tmp_path / "offset.sp")
+    hand = -BOLTZMANN_Q * KELVIN_27 * math.log(JUNCTION_UA / (JUNCTION_UA - LOAD_UA))
+    assert hand == pytest.approx(-2.72e-3, abs=0.01e-3)
+    assert figures["junction_dc"] == [pytest.approx(hand, rel=0.05)]
+    offset_is_the_own_offset(figures)
+
+
+def test_idd_is_the_stand_ins_supply_current(tmp_path):
+    idd_is_the_drawn_current(known("supply", tmp_path))
+
+
+def test_an_inverting_stand_in_steps_down_at_the_same_gain(tmp_path):
+    # gain -100 moves the output by -100 x 22 uV, and the gains take the size of each move
+    figures = known("inverting", tmp_path)
+    step22_goes_down(figures)
+    assert figures["gain_db"] == [pytest.approx(40.0, abs=0.0008)]
+    assert figures["gain22_db"] == [pytest.approx(40.0, abs=0.02)]
+
+
+@pytest.mark.parametrize("patch, case, check", [
+    ("offset_junction_added.patch", "offset",    offset_is_the_own_offset),
+    ("idd_sign_flipped.patch",      "supply",    idd_is_the_drawn_current),
+    ("step22_unsigned.patch",       "inverting", step22_goes_down),
+])
+def test_each_bench_mutation_fails_its_stand_in_check(patch, case, check, tmp_path):
+    bench, deck = mutated(MUTATIONS / patch, tmp_path)
+    assert bench == KNOWN_CASES[case][0]
+    figures = known(case, tmp_path / "run", deck)
+    with pytest.raises(AssertionError):
+        check(figures)
 
 
 # ------------------------------------------------------------------------------

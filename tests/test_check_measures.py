@@ -7,7 +7,7 @@ import pytest
 
 from jalon.check.extraction import Gate
 from jalon.check.measures import beyond, centroid_findings, end_runs, most_common, reduced, thick_parts
-from jalon.check.quad import lost_port, marked_findings
+from jalon.check.quad import find_quads, lost_port, marked_findings, switch_findings
 
 DBU = 0.001
 
@@ -56,6 +56,19 @@ def test_centroids_just_past_the_tolerance(shift, found):
     assert bool(findings) == found
 
 
+@pytest.mark.parametrize("shift, found", [(0.005, False), (-0.005, False), (0.006, True), (-0.006, True)])
+@pytest.mark.parametrize("moved", ["first", "second"])
+def test_centroids_apart_in_y_only(shift, found, moved):
+    centroids = [("a", (2.0, 1.0)), ("b", (2.0, 1.0 + shift))]
+    if moved == "first":
+        centroids.reverse()
+    findings = centroid_findings(centroids)
+    assert bool(findings) == found, findings
+    if found:
+        dy = -shift if moved == "first" else shift
+        assert findings[0].endswith(f"differ by 0.0 nm in x and {dy * 1000:.1f} nm in y"), findings
+
+
 # ------------------------------------------------------------------------------
 # quad opens
 # ------------------------------------------------------------------------------
@@ -70,8 +83,11 @@ def test_lost_port_is_the_one_short_by_the_piece(counts, piece, port):
     assert lost_port(counts, piece) == port
 
 
-def switch(clock, left, right, x):
-    return Gate(0, x, 0.5, 1.0, 0.15, clock, left, right, False, False, "x")
+SWITCHES = [("ph1", "in_p", "out_p"), ("ph2", "in_p", "out_n"), ("ph2", "in_n", "out_p"), ("ph1", "in_n", "out_n")]
+
+
+def switch(clock, left, right, x, w=1.0, l=0.15):
+    return Gate(0, x, 0.5, w, l, clock, left, right, False, False, "x")
 
 
 def test_marked_switches_without_the_quad_pattern_are_a_finding():
@@ -87,6 +103,20 @@ def test_marked_quad_short_of_a_switch_is_a_finding(missing):
              switch("ph2", "in_n", "out_p", 4), switch("ph1", "in_n", "out_n", 6)]
     del gates[missing]
     assert marked_findings(gates, []) == ["quad: the cell carries the quad marker and holds 3 switches, not 4"]
+
+
+def test_marked_quad_of_four_switches_passes():
+    gates = [switch(clock, left, right, 2.0 * index) for index, (clock, left, right) in enumerate(SWITCHES)]
+    assert marked_findings(gates, find_quads(gates)) == []
+
+
+@pytest.mark.parametrize("extra", [("ph3", "in_p", "out_p"), ("ph3", "in_n", "out_n")], ids=["in_p", "in_n"])
+def test_marked_quad_with_a_fifth_switch_is_a_finding(extra):
+    # the fifth switch on a clock of its own leaves the quad itself whole
+    gates = [switch(clock, left, right, 2.0 * index) for index, (clock, left, right) in enumerate(SWITCHES + [extra])]
+    assert len(find_quads(gates)) == 1
+    assert marked_findings(gates, find_quads(gates)) == [
+        "quad: the cell carries the quad marker and holds 5 switches, not 4"]
 
 
 def test_unlabelled_gate_names_the_clock_it_lost():
@@ -125,3 +155,42 @@ def test_a_segment_whose_twin_changes_layer_part_way_is_found(b_shapes, found):
     twins = Twins({("a", "met1"): [(0, 0, 1000, 400)], **b_shapes})
     findings = mirror_findings(twins, ("a", "a"), ("b", "b"), kdb.Trans())
     assert any("partly met1 and partly met2" in f for f in findings) == found, findings
+
+
+# ------------------------------------------------------------------------------
+# quad switches alike, at the limit
+# ------------------------------------------------------------------------------
+
+def quad_switches(odd, fingers=2, extra=0, w=1.0, l=0.15):
+    # two fingers a switch, the odd switch with extra fingers and its own W and L
+    gates = []
+    for index, (clock, left, right) in enumerate(SWITCHES):
+        count, size = (fingers + extra, (w, l)) if index == odd else (fingers, (1.0, 0.15))
+        gates += [switch(clock, left, right, 4.0 * index + 0.5 * k, *size) for k in range(count)]
+    quads = find_quads(gates)
+    assert len(quads) == 1
+    return switch_findings(quads[0])
+
+
+@pytest.mark.parametrize("odd", [0, 3])
+@pytest.mark.parametrize("label", ["W", "L"])
+@pytest.mark.parametrize("delta, found", [(0.006, True), (-0.006, True), (0.005, False), (-0.005, False)])
+def test_switch_size_at_the_limit(odd, label, delta, found):
+    size = {"w": 1.0 + delta} if label == "W" else {"l": 0.15 + delta}
+    findings = quad_switches(odd, **size)
+    if found:
+        assert any(f.startswith("switch:") and f"has {label}" in f for f in findings), findings
+    else:
+        assert findings == []
+
+
+@pytest.mark.parametrize("odd", [0, 3])
+@pytest.mark.parametrize("extra", [1, -1])
+def test_switch_finger_count_off_by_one(odd, extra):
+    findings = quad_switches(odd, extra=extra)
+    assert any(f.startswith("switch:") and f"has fingers {2 + extra}, the other switches 2" in f
+               for f in findings), findings
+
+
+def test_switches_alike_pass():
+    assert quad_switches(0) == []

@@ -149,6 +149,123 @@ def test_counts_without_a_common_centroid_order_fail(order, ratio):
     assert any("has no common-centroid order in one row" in f for f in findings), findings
 
 
+def moved(row, group, dx):
+    # every unit of one group's chain moved along the row
+    chain = {f"p{group}", f"n{group}"} | {f"${group}{i}" for i in range(1, len(row))}
+    for unit in row:
+        if chain & set(unit.ends):
+            unit.x = round(unit.x + dx, 4)
+    return row
+
+
+# Moving both units of one group of 1:1 moves the row's centre by half as much, so a move of
+# 10 nm puts each group 5 nm from the centre and a move of 12 nm puts it 6 nm away.
+
+@pytest.mark.parametrize("group", ["a", "b"])
+@pytest.mark.parametrize("dx, clean", [(0.010, True), (-0.010, True), (0.012, False), (-0.012, False)])
+def test_group_at_the_centroid_limit(group, dx, clean):
+    findings = resistor_findings(moved(resistor_row("abba"), group, dx), ratio_markers("1:1"))
+    assert (findings == []) == clean, findings
+    if not clean:
+        assert any(f.startswith("centroid:") and "6.0 nm from the row's centre" in f for f in findings), findings
+
+
+# Two single units each sit half a pitch off the centre. Moving one outward by 10 nm puts both
+# 5 nm past that, and 12 nm puts both 6 nm past. Two dummies at each end keep the row's most
+# common gap at the drawn pitch, which the check takes as the pitch.
+
+@pytest.mark.parametrize("order", ["ab", "ba"])
+@pytest.mark.parametrize("move, clean", [(0.010, True), (0.012, False)])
+def test_single_units_at_the_centroid_limit_past_half_a_pitch(order, move, clean):
+    row = resistor_row(order, dummies=2)
+    outward = -move if order.index("a") == 0 else move
+    findings = resistor_findings(moved(row, "a", outward), ratio_markers("1:1"))
+    assert (findings == []) == clean, findings
+
+
+# ------------------------------------------------------------------------------
+# each group held to its own least offset
+# ------------------------------------------------------------------------------
+
+def test_generated_order_of_one_two_three_is_clean(tmp_path):
+    assert resistor_findings(resistor_row("bcaccb"), ratio_markers("1:2:3")) == []
+    path = tmp_path / "resarray.gds"
+    ResArray(units=6, ratio="1:2:3").gds(path)
+    assert check_gds(path) == []
+
+
+# One unit of c moved from the middle to either end leaves every group half a pitch off the
+# centre. That is the least offset one row allows for a, but b can sit on the centre and c
+# a sixth of a pitch from it.
+
+@pytest.mark.parametrize("order, side", [("cbcacb", 1), ("bcacbc", -1)])
+def test_group_past_its_own_least_offset_fails(order, side):
+    findings = resistor_findings(resistor_row(order), ratio_markers("1:2:3"))
+    assert findings == [
+        f"centroid: resistor group nb to pb in row 1 sits {side * 1500:.1f} nm from the row's centre, where the "
+        f"counts allow 0.0 nm",
+        f"centroid: resistor group nc to pc in row 1 sits {-side * 1500:.1f} nm from the row's centre, where the "
+        f"counts allow 500.0 nm",
+    ], findings
+
+
+# ------------------------------------------------------------------------------
+# shorted units, connection and the connect marker
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("order", ["bdbbbbabbbbb", "bbbbbabbbbdb"])
+def test_shorted_unit_between_active_units_fails(order):
+    findings = resistor_findings(resistor_row(order), ratio_markers("1:10"))
+    assert any(f.startswith("tied: resistor unit in row 1") for f in findings), findings
+
+
+def resistor_group(ends, dummies=1):
+    # one unit a pair of end nets, in a row of pitch PITCH between tied dummies
+    slots = [("b", "b")] * dummies + list(ends) + [("b", "b")] * dummies
+    return [Resistor(slot * PITCH, 0.0, 2.0, 8.0, pair, "y") for slot, pair in enumerate(slots)]
+
+
+MIXED = {
+    "parallel_then_series": [("pa", "$m"), ("pa", "$m"), ("$m", "na")],
+    "series_then_parallel": [("pa", "$m"), ("$m", "na"), ("$m", "na")],
+}
+
+
+@pytest.mark.parametrize("connect", [None, ("series",), ("parallel",)], ids=["unmarked", "series", "parallel"])
+@pytest.mark.parametrize("shape", sorted(MIXED))
+def test_group_neither_series_nor_parallel_fails(shape, connect):
+    findings = resistor_findings(resistor_group(MIXED[shape]), Markers(connect=connect))
+    assert any(f.startswith("connect:") and "is neither one series chain nor one parallel set" in f
+               for f in findings), findings
+
+
+@pytest.mark.parametrize("ends, connect", [
+    pytest.param([("pa", "$m"), ("$m", "$n"), ("$n", "na")], "series", id="series"),
+    pytest.param([("pa", "na"), ("pa", "na"), ("pa", "na")], "parallel", id="parallel"),
+])
+def test_one_chain_or_one_parallel_set_passes(ends, connect):
+    assert resistor_findings(resistor_group(ends), Markers(connect=(connect,))) == []
+
+
+@pytest.mark.parametrize("order, words, groups", [
+    pytest.param("bbbbbabbbbb", "series:series:series", 2, id="three_words_two_groups"),
+    pytest.param("bacacbcba", "series:series", 3, id="two_words_three_groups"),
+])
+def test_connect_marker_naming_another_group_count_fails(order, words, groups):
+    ratio = "1:10" if groups == 2 else "1:1:1"
+    markers = Markers(ratio=tuple(int(p) for p in ratio.split(":")), connect=tuple(words.split(":")))
+    findings = resistor_findings(resistor_row(order), markers)
+    assert (f"connect: the marker names {len(markers.connect)} groups and the array has {groups}"
+            in findings), findings
+
+
+@pytest.mark.parametrize("order, words", [("bbbbbabbbbb", "series:series"), ("bacacbcba", "series:series:series")],
+                         ids=["two_groups", "three_groups"])
+def test_connect_marker_naming_every_group_passes(order, words):
+    ratio = (1, 10) if len(words.split(":")) == 2 else (1, 1, 1)
+    assert resistor_findings(resistor_row(order), Markers(ratio=ratio, connect=tuple(words.split(":")))) == []
+
+
 # ------------------------------------------------------------------------------
 # capacitor grids built from unit records
 # ------------------------------------------------------------------------------
@@ -204,6 +321,37 @@ def test_dummy_ring_with_a_gap_fails():
     grid = [u for u in capacitor_grid(["dddddd", "dabbad", "dbaabd", "dddddd"]) if (u.x, u.y) != (0.0, 12.0)]
     findings = capacitor_findings(grid, RING)
     assert "dummies: the dummy ring has no unit at (0.000, 12.000)" in findings, findings
+
+
+@pytest.mark.parametrize("rows, at", [
+    pytest.param(["dddddd", "dabbad", "dbaabd", "ddaddd"], "(24.000, 36.000)", id="a_on_top_edge"),
+    pytest.param(["dddddd", "babbad", "dbaabd", "dddddd"], "(0.000, 12.000)", id="b_on_left_edge"),
+])
+def test_active_unit_on_the_ring_fails(rows, at):
+    findings = capacitor_findings(capacitor_grid(rows), Markers(ring=True))
+    assert f"dummies: capacitor unit at {at} on the array's edge is not tied off" in findings, findings
+
+
+@pytest.mark.parametrize("rows, at", [
+    pytest.param(["dddddd", "dadbad", "dbaabd", "dddddd"], "(24.000, 12.000)", id="left_of_centre"),
+    pytest.param(["dddddd", "dabbad", "dbadbd", "dddddd"], "(36.000, 24.000)", id="right_of_centre"),
+])
+def test_tied_unit_inside_the_ring_fails(rows, at):
+    findings = capacitor_findings(capacitor_grid(rows), Markers(ring=True))
+    assert f"tied: capacitor unit at {at} is shorted inside the array" in findings, findings
+
+
+@pytest.mark.parametrize("group", ["ta", "tb"])
+@pytest.mark.parametrize("dy, found", [(0.006, True), (-0.006, True), (0.005, False), (-0.005, False)])
+def test_group_moved_in_y_only(group, dy, found):
+    grid = capacitor_grid(["abba", "baab"])
+    for unit in grid:
+        if unit.top == group:
+            unit.y += dy
+    findings = capacitor_findings(grid, CENTROID)
+    assert bool(findings) == found, findings
+    if found:
+        assert findings[0].startswith("centroid:") and "0.0 nm in x" in findings[0], findings
 
 
 def test_dummy_ring_asked_but_absent_fails():
@@ -287,8 +435,23 @@ def test_generated_group_six_nm_off_centre_fails(caparray, group):
     assert any(f.startswith("centroid:") and "6.0 nm in x" in f for f in findings), findings
 
 
+@pytest.mark.parametrize("group", ["ta", "tb"])
+@pytest.mark.parametrize("dy", [6, -6])
+def test_generated_group_six_nm_off_centre_in_y_fails(caparray, group, dy):
+    edit_capm(caparray, lambda u: u.top == group, move=(0, dy))
+    findings = check_gds(caparray)
+    expected = dy if group == "tb" else -dy
+    assert any(f.startswith("centroid:") and f"0.0 nm in x and {expected:.1f} nm in y" in f for f in findings), findings
+
+
 def test_generated_group_five_nm_off_centre_passes(caparray):
     edit_capm(caparray, lambda u: u.top == "ta", move=(0, 5))
+    assert check_gds(caparray) == []
+
+
+@pytest.mark.parametrize("group, dy", [("ta", -5), ("tb", 5), ("tb", -5)])
+def test_generated_group_five_nm_off_centre_in_y_passes(caparray, group, dy):
+    edit_capm(caparray, lambda u: u.top == group, move=(0, dy))
     assert check_gds(caparray) == []
 
 

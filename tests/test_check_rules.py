@@ -5,14 +5,16 @@
 import os
 import re
 import shlex
+from dataclasses import replace
 from pathlib import Path
 
 import klayout.db as kdb
 import pytest
 
 from jalon.check import CheckError, check_gds
-from jalon.check.extraction import Gate
-from jalon.check.rows import matched_findings
+from jalon.check.extraction import Extraction, Gate, read_layout
+from jalon.check.nets import port_findings
+from jalon.check.rows import dummy_findings, matched_findings
 from jalon.cli import main
 from jalon.prim import DiffPair
 from jalon.tech import LAYERS
@@ -202,6 +204,112 @@ def test_port_label_on_two_pieces_is_an_open(tmp_path):
     layout.write(str(path))
     findings = check_gds(path)
     assert "open: port net da falls into 2 pieces that each carry its label" in findings, findings
+
+
+def body_island(path, tapped):
+    # a second island labelled b, far from the pair: a ptap with its licon and li, or li alone
+    layout = kdb.Layout()
+    layout.read(str(path))
+    top = layout.top_cell()
+
+    def box(name, *corners):
+        top.shapes(layout.layer(*LAYERS[name])).insert(kdb.Box(*corners))
+
+    if tapped:
+        box("tap", -20000, 0, -19000, 1000)
+        box("psdm", -20125, -125, -18875, 1125)
+        box("licon", -19585, 415, -19415, 585)
+    box("li", -19800, 200, -19200, 800)
+    top.shapes(layout.layer(*LAYERS["li_label"])).insert(kdb.Text("b", -19500, 500))
+    layout.write(str(path))
+    return path
+
+
+def test_body_label_on_a_piece_off_the_substrate_is_an_open(tmp_path):
+    path = body_island(with_markers(tmp_path, ["ratio 2:1"]), tapped=False)
+    findings = check_gds(path)
+    assert "open: port net b falls into 2 pieces that each carry its label" in findings, findings
+
+
+def test_body_label_on_two_pieces_that_tap_the_substrate_passes(tmp_path):
+    path = body_island(with_markers(tmp_path, ["ratio 2:1"]), tapped=True)
+    assert check_gds(path) == []
+
+
+class Pieces:
+    # stands in for an extraction whose port b lies on one net a piece, in the given order
+    def __init__(self, tapped):
+        self.tapped = tapped
+
+    def shorted_ports(self):
+        return []
+
+    def labelled_nets(self):
+        return [(["b"], index) for index in range(len(self.tapped))]
+
+    def taps_substrate(self, net):
+        return self.tapped[net]
+
+
+@pytest.mark.parametrize("tapped, split", [
+    pytest.param((True, False), True, id="tap-off"),
+    pytest.param((False, True), True, id="off-tap"),
+    pytest.param((False, False), True, id="off-off"),
+    pytest.param((True, True), False, id="tap-tap"),
+    pytest.param((True,), False, id="tap"),
+    pytest.param((False,), False, id="off"),
+])
+def test_two_pieces_pass_only_when_both_tap_the_substrate(tapped, split):
+    findings = port_findings(Pieces(tapped))
+    assert findings == ([f"open: port net b falls into {len(tapped)} pieces that each carry its label"]
+                        if split else []), findings
+
+
+# ------------------------------------------------------------------------------
+# dummies at the 5 nm limit, on gates read from the example pair
+# ------------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def pair_gates(tmp_path_factory):
+    path = tmp_path_factory.mktemp("pair") / "pair.gds"
+    DiffPair("nfet_01v8", 4, 1, 8, "ABBA", 2).gds(path)
+    layout, top = read_layout(path)
+    gates = sorted(Extraction(layout, top).gates(), key=lambda g: g.x)
+    assert not gates[0].active and not gates[-1].active
+    return gates
+
+
+def with_end_dummy(gates, end, attribute, delta):
+    # the outermost dummy at one end with one attribute changed by delta, in um
+    target = gates[0] if end == "left" else gates[-1]
+    return [replace(g, **{attribute: round(getattr(g, attribute) + delta, 4)}) if g is target else g for g in gates]
+
+
+def test_example_pair_gates_are_clean(pair_gates):
+    assert dummy_findings(pair_gates) == []
+
+
+@pytest.mark.parametrize("attribute, label", [("w", "W"), ("l", "L")])
+@pytest.mark.parametrize("end", ["left", "right"])
+@pytest.mark.parametrize("delta, found", [(0.006, True), (-0.006, True), (0.005, False), (-0.005, False)])
+def test_dummy_size_at_the_limit(pair_gates, attribute, label, end, delta, found):
+    findings = dummy_findings(with_end_dummy(pair_gates, end, attribute, delta))
+    if found:
+        assert any(f.startswith("dummies: dummy row 1") and f"has {label}" in f for f in findings), findings
+    else:
+        assert findings == []
+
+
+# An outward move of the outer dummy widens its gap to the inner dummy, an inward move narrows it.
+
+@pytest.mark.parametrize("end", ["left", "right"])
+@pytest.mark.parametrize("move, found", [(0.006, True), (-0.006, True), (0.005, False), (-0.005, False)])
+def test_dummy_pitch_at_the_limit(pair_gates, end, move, found):
+    findings = dummy_findings(with_end_dummy(pair_gates, end, "x", move))
+    if found:
+        assert any(f.startswith("dummies: row 1 has dummy pitch") for f in findings), findings
+    else:
+        assert findings == []
 
 
 # ------------------------------------------------------------------------------

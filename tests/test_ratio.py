@@ -8,8 +8,8 @@ from itertools import product
 import pytest
 
 from jalon.prim import ResArray
-from jalon.prim.ratio import (centroid_offsets, has_common_centroid, least_offset, least_offset_order, palindrome,
-                              parity_bound)
+from jalon.prim.ratio import (centroid_offsets, group_bounds, has_common_centroid, least_offset, least_offset_order,
+                              least_offsets, palindrome, parity_bound)
 from jalon.tech import TechError
 
 
@@ -34,6 +34,29 @@ def enumerated_least(counts):
 
     place(0)
     return best[0]
+
+
+def enumerated_on_own_bounds(counts):
+    # True where some order puts every group on its own parity bound
+    total = sum(counts)
+    bounds = group_bounds(counts)
+    left, sums = list(counts), [0] * len(counts)
+
+    def place(i):
+        if i == total:
+            return all(F(abs(s), 2 * c) == bound for s, c, bound in zip(sums, counts, bounds))
+        for group in range(len(counts)):
+            if left[group]:
+                left[group] -= 1
+                sums[group] += 2 * i - (total - 1)
+                found = place(i + 1)
+                sums[group] -= 2 * i - (total - 1)
+                left[group] += 1
+                if found:
+                    return True
+        return False
+
+    return place(0)
 
 
 def count_vectors(total):
@@ -90,6 +113,35 @@ def test_probe_order_is_past_the_least_offset():
     assert centroid_offsets(order, 2) == [F(-1, 2), F(3, 10)]
     assert largest(order, 2) > least_offset((3, 5))
     assert largest(order[::-1], 2) > least_offset((3, 5))
+
+
+# ------------------------------------------------------------------------------
+# least offset of each group
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("total", range(1, 10))
+def test_each_group_on_its_own_bound_where_one_order_allows_it(total):
+    for counts in count_vectors(total):
+        offsets = least_offsets(counts)
+        if enumerated_on_own_bounds(counts):
+            assert offsets == group_bounds(counts), counts
+        else:
+            assert offsets == [least_offset(counts)] * len(counts), counts
+
+
+@pytest.mark.parametrize("counts, offsets", [
+    ((1, 2, 3),  (F(1, 2), F(0), F(1, 6))),
+    ((3, 2, 1),  (F(1, 6), F(0), F(1, 2))),
+    ((3, 5),     (F(1, 6), F(1, 10))),
+    ((5, 3),     (F(1, 10), F(1, 6))),
+    ((1, 49),    (F(1, 2), F(1, 98))),
+    ((1, 10),    (F(0), F(0))),
+    ((1, 1, 2),  (F(1, 2), F(1, 2), F(0))),
+    ((1, 1, 1),  (F(1), F(1), F(1))),
+    ((1, 1, 3),  (F(1), F(1), F(1))),
+])
+def test_named_group_offsets(counts, offsets):
+    assert tuple(least_offsets(counts)) == offsets
 
 
 def test_three_groups_of_three_share_the_centre():
@@ -162,6 +214,7 @@ def test_command_refuses_in_one_line(tmp_path, capsys, units, ratio):
 
 @pytest.mark.parametrize("counts", [[], [0, 3], [3, 0], [-1, 2], [2, -1], [2.0, 3], [True, 2]])
 def test_garbled_counts_raise(counts):
-    for function in (least_offset_order, least_offset, parity_bound, has_common_centroid, palindrome):
+    for function in (least_offset_order, least_offset, least_offsets, group_bounds, parity_bound, has_common_centroid,
+                     palindrome):
         with pytest.raises(TechError):
             function(counts)

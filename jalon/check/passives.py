@@ -4,7 +4,7 @@
 
 from collections import defaultdict
 
-from ..prim.ratio import has_common_centroid, least_offset
+from ..prim.ratio import has_common_centroid, least_offsets
 from .measures import EPSILON, TOLERANCE, centre_of, centroid_findings, end_runs, most_common, reduced, size_findings
 
 
@@ -104,8 +104,9 @@ def resistor_groups(resistors):
 
 
 def resistor_centroid_findings(rows, groups):
-    # Each group's centroid is held to the least offset that one row allows for the counts,
-    # which is zero for at most one odd group and grows as the parity of the places demands.
+    # Each group's centroid is held to the least offset that one row allows for that group. That is
+    # its own parity bound wherever one order puts every group on it at once, else the row's least
+    # largest offset.
     findings = []
     for number, row in enumerate(rows, start=1):
         active = [r for r in row if not r.tied]
@@ -119,8 +120,8 @@ def resistor_centroid_findings(rows, groups):
         if not has_common_centroid(counts):
             listing = ", ".join(f"{' to '.join(ends)} {len(units)}" for ends, units in here)
             findings.append(f"centroid: resistor row {number} ({listing}) has no common-centroid order in one row")
-        allowed = TOLERANCE + float(least_offset(counts)) * pitch
-        for ends, units in here:
+        for (ends, units), bound in zip(here, least_offsets(counts)):
+            allowed = TOLERANCE + float(bound) * pitch
             offset = sum(r.position for r in units) / len(units) - centre
             if abs(offset) > allowed + EPSILON:
                 findings.append(f"centroid: resistor group {' to '.join(ends)} in row {number} sits "

@@ -75,12 +75,16 @@ def centroid_offsets(order, groups):
     return [Fraction(total, 2 * size) for total, size in zip(sums, sizes)]
 
 
+def group_bounds(counts):
+    """Least centroid offset of each group, in pitches, that the parity of its places allows."""
+    counts = unit_counts(counts)
+    even = sum(counts) % 2 == 0
+    return [Fraction(1, 2 * count) if even and count % 2 else Fraction(0) for count in counts]
+
+
 def parity_bound(counts):
     """Least centroid offset, in pitches, that the parity of the places allows."""
-    counts = unit_counts(counts)
-    if sum(counts) % 2:
-        return Fraction(0)
-    return max((Fraction(1, 2 * count) for count in counts if count % 2), default=Fraction(0))
+    return max(group_bounds(counts))
 
 
 def least_offset_order(counts):
@@ -119,6 +123,19 @@ def least_offset_order(counts):
 def least_offset(counts):
     """Least largest centroid offset, in pitches, that one row allows for these counts."""
     return least_offset_order(counts)[1]
+
+
+def least_offsets(counts):
+    """Least centroid offset of each group, in pitches, that one row allows."""
+    counts = unit_counts(counts)
+    order, offset = least_offset_order(counts)
+    own = group_bounds(counts)
+
+    # Where no order puts every group on its own bound, the groups trade the centre among
+    # themselves and no group has a least offset of its own, so each takes the shared one.
+    if all(abs(value) == bound for value, bound in zip(centroid_offsets(order, len(counts)), own)):
+        return own
+    return [offset] * len(counts)
 
 
 def has_common_centroid(counts):

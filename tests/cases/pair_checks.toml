@@ -92,6 +92,37 @@ end   = "right"
 dl    = 0.1
 finds = "has L"
 
+# A dummy L at the 5 nm limit passes in either direction. The outer edge moves, so
+# the dummy's pitch changes by half as much and stays within its own limit.
+
+[[case]]
+name  = "left_dummy_6nm_longer"
+edit  = "dummy_length"
+end   = "left"
+dl    = 0.006
+finds = "has L 1.006"
+
+[[case]]
+name  = "right_dummy_6nm_shorter"
+edit  = "dummy_length"
+end   = "right"
+dl    = -0.006
+finds = "has L 0.994"
+
+[[case]]
+name  = "left_dummy_5nm_shorter"
+edit  = "dummy_length"
+end   = "left"
+dl    = -0.005
+finds = ""
+
+[[case]]
+name  = "right_dummy_5nm_longer"
+edit  = "dummy_length"
+end   = "right"
+dl    = 0.005
+finds = ""
+
 [[case]]
 name  = "left_dummy_floating"
 edit  = "untie_dummy"

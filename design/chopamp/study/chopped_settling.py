@@ -31,9 +31,11 @@ def bench_body(step):
     if count != 1:
         raise StudyError("benches/offset.sp holds no single Vstep line")
     lines = [circuit, ".control", f"tran 50n {SPAN:g} 0 200n", "let out = v(outp) - v(outn)"]
-    starts = [k * PERIOD for k in range(int(SPAN / PERIOD) - 1)]
+    # round, as SPAN / PERIOD falls just short of 12 in floating point
+    starts = [k * PERIOD for k in range(round(SPAN / PERIOD) - 1)]
     for k, start in enumerate(starts):
-        lines.append(f"meas tran window_{k} avg out from={start:g} to={start + 2 * PERIOD:g}")
+        lines.append(f"meas tran window_{k} integ out from={start:g} to={start + 2 * PERIOD:g}")
+        lines.append(f"let window_{k} = window_{k} / {2 * PERIOD:g}")
         lines.append(f'echo "window_{k} = $&window_{k}"')
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n", starts

@@ -9,7 +9,7 @@ Two commands do the whole set-up. Each creates the virtual environment `.venv` w
 | command | what it does |
 |---|---|
 | `make` | builds every example cell's GDS and subcircuit into `build/gds/`, and the chopamp schematic into `build/chopamp/` |
-| `make test` | runs the tests (pytest) |
+| `make test` | runs the tests (pytest), or a part of them with `PYTEST_ARGS`, such as `PYTEST_ARGS="-m interpreter"` |
 
 One cell can be drawn on its own, for example the example pair:
 
@@ -51,13 +51,13 @@ The check reads the GDS alone, from `jalon/check/`, one module a rule family: `e
 | two port labels on one net | none | `short:` |
 | every vertex of every drawn shape on the 5 nm grid | exact | `grid:` |
 | every net of a matched group (its source, gates and drains) and every tap's net carries a port label | none | `open:` |
-| one port label on two nets, unless both pieces tap the substrate | none | `open:` |
+| one port label on two or more nets, unless every piece taps the substrate | none | `open:` |
 | a dummy gate at each end of every transistor row, equal counts at both ends, W, L and pitch of the active fingers, gate tied off | 5 nm | `dummies:` |
 | a gate tied to its own source or drain away from the row ends | none | `tied:` |
 | finger counts of the matched groups on one source, equal or in the marked ratio | exact | `counts:`, `ratio:` |
 | W and L of every matched finger, and of every resistor or capacitor unit | 5 nm | `size:` |
-| centroids of the matched groups, and of the capacitor groups under `centroid` | 5 nm | `centroid:` |
-| centroid of each resistor group from its row's centre, beyond the least offset that one row allows for the unit counts; counts with no common-centroid order | 5 nm | `centroid:` |
+| centroids of the matched groups, and of the capacitor groups under `centroid`, in x and in y | 5 nm | `centroid:` |
+| centroid of each resistor group from its row's centre, beyond the least offset that one row allows for that group; counts with no common-centroid order | 5 nm | `centroid:` |
 | resistor dummies at both row ends, capacitor dummy ring complete and tied | none | `dummies:`, `tied:` |
 | group ends on labelled nets, resistor groups one series chain or one parallel set as marked | none | `open:`, `connect:` |
 | under the `quad` marker, exactly four switches, every switch terminal on a port net | none | `quad:`, `open:` |
@@ -66,17 +66,17 @@ The check reads the GDS alone, from `jalon/check/`, one module a rule family: `e
 | a ring asked by `guard ring ptap`, `guard ring ntap` or `--ring CELL`: its tap diffusion one shape with one hole and its li and met1 over that diffusion likewise | none | `ring open:` |
 | every gate, resistor body and capm of the asked ring's cell inside its hole | none | `ring missing:` |
 
-The 5 nm limit is one grid step, and a difference of exactly that passes. A layout with no gate, resistor, capacitor, asked ring or quad marker is an error, as is an unreadable file or marker, and `jalon check` then exits 2. A closed tap alone runs no rule. The generators refuse, with one line naming the rule, every option that can only give a cell their check rejects: pattern AB, whose centroids lie one unit apart, zero dummies, a gate length of an odd number of grid steps, whose edges would fall off the grid, and resistor ratios with no common-centroid order in one row.
+The 5 nm limit is one grid step, and a difference of exactly that passes. A group's least offset is its own parity bound where one order of the row puts every group on its own bound, and otherwise the least largest offset of the row, where the groups trade the centre (1:1:1 or 1:1:3). Each rule has a case just past its limit and one at it, and `tests/test_check_mutations.py` applies twelve one-line changes of the check to a copy and shows each caught. A layout with no gate, resistor, capacitor, asked ring or quad marker is an error, as is an unreadable file or marker, and `jalon check` then exits 2. A closed tap alone runs no rule. The generators refuse, with one line naming the rule, every option that can only give a cell their check rejects: pattern AB, whose centroids lie one unit apart, zero dummies, a gate length of an odd number of grid steps, whose edges would fall off the grid, and resistor ratios with no common-centroid order in one row.
 
 `jalon sensor` prints the junction signal for one percent of soil water, computed from Table I of the reference paper on the soil-moisture interface by the method of section 1 of the plan, beside the paper's 22 uV.
 
-The chopamp schematic is `design/chopamp/chopamp.spice`, a template whose sizes come from `design/chopamp/sizes.toml`. `make chopamp` fills it, writes each finger as its own device line, and appends the clock path of `design/chopamp/clock.spice`. The static testbenches are `benches/noise.sp`, `benches/loop.sp`, `benches/psrr.sp` and `benches/startup.sp`. The chopped testbenches are `benches/chop.sp` (gain at a 22 uV and a 1 mV step, supply current) and `benches/offset.sp` (residual offset over each sample's own gain, 40 mismatch samples at each of tt, ss_hot and ff_cold). Both average over windows of two clk periods that start and end on clk edges, and both count the ph1 edges inside their windows, so that a stopped clock fails its row. `signoff sim signoff/chopamp.toml BENCH --schematic` runs one bench at every corner. The chopped figures are in `doc/chopped.rst`. The studies behind the sizes are in `design/chopamp/study/` and their records in `doc/`.
+The chopamp schematic is `design/chopamp/chopamp.spice`, a template whose sizes come from `design/chopamp/sizes.toml`. `make chopamp` fills it, writes each finger as its own device line, and appends the clock path of `design/chopamp/clock.spice`. The static testbenches are `benches/noise.sp`, `benches/loop.sp`, `benches/psrr.sp` and `benches/startup.sp`. The chopped testbenches are `benches/chop.sp` (gain at a 22 uV and a 1 mV step, supply current) and `benches/offset.sp` (residual offset over each sample's own gain, 40 mismatch samples at each of tt, ss_hot, ff_cold and ff_hot). Each window of both benches spans one chop period, two clk periods, and its average is the integral of the output over the window divided by its length, because `meas avg` does not interpolate at the window's ends. Each window starts 12.5 us after the start or the step before it, the settling that the study in `doc/chopped.rst` found enough. Both benches count the ph1 edges inside their windows, so that a stopped clock fails its row. Every deck runs ngspice's KLU solver except `benches/noise.sp`, whose noise figures KLU leaves empty. `signoff sim signoff/chopamp.toml BENCH --schematic` runs one bench at every corner. The chopped figures are in `doc/chopped.rst`. The studies behind the sizes are in `design/chopamp/study/` and their records in `doc/`.
 
 ## 2 Tools the project needs
 
 The project needs the machine's `signoff` command, with Magic, Netgen, KLayout, ngspice and the sky130A kit under `PDK_ROOT`. `signoff run signoff/prims.toml` signs off the example cells, and `signoff run signoff/chopamp.toml` the block, which has no layout yet and is held to its rows on the schematic. Only a run whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that every failure stands in `signoff/pending`.
 
-`.ci/run` runs the set-up, the build, the tests and every sign-off configuration, then prints `signoff/pending`. It runs the tests twice, in `.venv` with the default `python3` and in `.venv-debian` with the machine's Debian `/usr/bin/python3`, installing that Python's venv and pip with apt-get when they are missing.
+`.ci/run` runs the set-up, the build, the tests and every sign-off configuration, then prints `signoff/pending`. It runs the whole suite in `.venv` with the default `python3`. It then runs the tests that depend on the interpreter (install, import, the command line and the GDS reader, marked `interpreter`) in `.venv-debian` with the machine's Debian `/usr/bin/python3`, installing that Python's venv and pip with apt-get when they are missing.
 
 ## 3 Layout
 
