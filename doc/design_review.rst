@@ -213,7 +213,7 @@ The rows follow the review's order of severity.
      - The decks fix reltol = 1e-5, chgtol = 1e-15, a 200 ns step and a 2 ns clk edge. Every transient run counts its ph1 edges, and a row on the count fails a stopped clock.
      - ``benches/chop.sp`` and ``benches/offset.sp`` set the tolerances, the 200 ns step and the 2 ns clk edge, and the rows chop_clock and offset_clock hold their ph1 edge counts; ``tests/test_benches.py`` shows a held ph1 counting no edge. The startup bench still drives clk with 5 ns edges and counts no ph1 edges.
    * - R38
-     - ngspice's ``meas avg`` ends a window at the first time point after ``to``. A +-1 V square wave averaged over one period reads -3.2 mV with the window 300 ns off a time point, and with the output ripple of a 3 sigma first-stage offset the error reaches 23 uV at the input.
+     - ngspice's ``meas avg`` was read as ending a window at the first time point after ``to``. A +-1 V square wave averaged over one period reads -3.2 mV with the window 300 ns off a time point, and with the output ripple of a 3 sigma first-stage offset the error reaches 23 uV at the input. R42 corrects the reading, since ``meas avg`` takes only the time points inside its window.
      - serious
      - A window spans two clk periods. Its ends were first placed on corners of the clk source, and that is not safe. ``meas avg`` takes only the time points inside its window, with no interpolation at its ends, and a pulse corner is a time point only to within floating-point residue. R42 replaces the window rule.
      - superseded by R42. Every window average is now an integral over the window divided by its length, and ``tests/test_windows.py`` holds an ideal square wave through each bench's windows.
@@ -233,7 +233,7 @@ The rows follow the review's order of severity.
      - The gain and offset budgets carry 1.5 % and 4.5 uV for a first-stage offset of 4.5 mV, and sizing holds that offset under 4.5 mV at 3 sigma.
      - the offset and gain_mismatch rows on the schematic, within their limits with the first stage's own offset (the chopped rows datasheet, section 3); the sizing constraint stays open (``jalon:size-optuna``)
    * - R42
-     - R38 had the window rule backwards. ngspice's ``meas avg`` takes only the time points inside its window, with no interpolation at its ends, and a pulse corner is a time point only to within floating-point residue, so a window placed on clk corners is not safe. A +-1 V, 20 kHz square wave averaged over one period reads -6.9 mV over 225 to 275 us and -3.6 uV over 175 to 225 us, with both windows on pulse corners. The chopped rows datasheet (Chopped gain, offset and supply current), section 9, gives a late window that reads high, with no explanation.
+     - R38 had the window rule backwards. ngspice's ``meas avg`` takes only the time points inside its window, with no interpolation at its ends, and a pulse corner is a time point only to within floating-point residue, so a window placed on clk corners is not safe. A +-1 V, 20 kHz square wave averaged over one period reads -6.9 mV over 225 to 275 us and -3.6 uV over 175 to 225 us, with both windows on pulse corners. The settling study of the chopped rows datasheet had read its window from 225 to 275 us 3.5 uV high, with no explanation.
      - serious
      - Every window average is ``meas tran X integ EXPR from=A to=B`` divided by (B - A).
      - every window average of the chop, offset and startup benches and of the chopped settling study is an integral over the window divided by its length. ``tests/test_windows.py`` runs each bench's own window code on an ideal +-0.6 V square wave at every window position the bench uses and at one position off the corners, and holds each under 10 uV at the output. Its ``avg`` case at 225 to 275 us shows the error.
