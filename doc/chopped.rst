@@ -9,66 +9,119 @@ Chopped gain, offset and supply current
 1 Scope
 =======
 
-This sheet gives the figures of the two chopped testbenches of chopamp on the schematic: the gain at a 22 uV and a 1 mV step, the supply current, and the residual offset over 40 mismatch samples at each of tt, ss_hot and ff_cold. It also gives the checks of those figures, the runs at other clk duties, and the two faults that the benches guard, switch_4x and unit_dropped. The block layout is not drawn, so no figure here is after extraction.
+This sheet gives the figures of the two chopped testbenches of chopamp on the schematic: the gain at a 22 uV and a 1 mV step, the supply current, and the residual offset over 40 mismatch samples at each of the four corners tt, ss_hot, ff_cold and ff_hot. It also gives the checks of those figures, the study of the settling before each window, the choice of solver, the runs at other clk duties, and the two faults that the benches guard, switch_4x and unit_dropped. The block layout is not drawn, so no figure here is after extraction.
 
 2 Testbenches
 =============
 
-Both benches feed chopamp from two diode-connected pnp_05v5 junctions (W3p40L3p40) at 2 uA each, biased from their own supply, with the step in series with the junction at inp. clk runs at 40 kHz from the supply with 2 ns edges, each output carries 2 pF, and the outputs join senp and senn. Every transient sets reltol = 1e-5, vntol = 1e-9, abstol = 1e-14, chgtol = 1e-15 and a 200 ns maximum step. Each average spans one chop period, two clk periods, and starts and ends on a rising edge of clk, where ngspice always places a time point. The windows are listed below.
+Both benches feed chopamp from two diode-connected pnp_05v5 junctions (W3p40L3p40) at 2 uA each, biased from their own supply, with the step in series with the junction at inp. clk runs at 40 kHz from the supply with 2 ns edges, each output carries 2 pF, and the outputs join senp and senn. Every transient sets reltol = 1e-5, vntol = 1e-9, abstol = 1e-14, chgtol = 1e-15 and a 200 ns maximum step, and runs the KLU solver (section 6).
 
-========  ======================  ===================  =====================================================
-bench     window                  input                figures
-========  ======================  ===================  =====================================================
-chop      25 to 75 us             junctions alone      idd_ua, the supply current with the clock path
-chop      100 to 150 us           22 uV step at 75 us  gain22_db and step22_mv, against the first window
-chop      175 to 225 us           1 mV step at 150 us  gain_db, against the second window
-offset    25 to 75 us             junctions alone      offset_uv
-offset    100 to 150 us           1 mV step at 75 us   gain_db, the sample's own gain
-========  ======================  ===================  =====================================================
+Each window spans one chop period, two clk periods. Its average is the integral of the output over the window divided by the window's length. ``meas avg`` is not used, because it takes only the time points inside its window without interpolating at the ends, and a clk corner is a time point only to within floating-point residue. Each window starts 12.5 us, half a clk period, after the start of the run or after the step before it, which the study of section 5 found to be enough. Each step comes at the end of a window. The windows are listed below.
 
-offset_uv is the first window's differential output over the same sample's gain, less the difference of the two junctions at the operating point. The junctions alone differ by about 100 uV at 1 sigma, so an offset read against zero would fail the row. The difference is read before the first clock edge because the input switches inject charge into the junctions at every edge, and that charge is the block's own offset. Both benches count the edges of ph1 inside their windows, two in each, so a run in which the divider stopped fails the rows chop_clock and offset_clock.
+========  ======================  =====================  =====================================================
+bench     window                  input                  figures
+========  ======================  =====================  =====================================================
+chop      12.5 to 62.5 us         junctions alone        idd_ua, the supply current with the clock path
+chop      75 to 125 us            22 uV step at 62.5 us  gain22_db and step22_mv, against the first window
+chop      137.5 to 187.5 us       1 mV step at 125 us    gain_db, against the second window
+offset    12.5 to 62.5 us         junctions alone        offset_uv
+offset    75 to 125 us            1 mV step at 62.5 us   gain_db, the sample's own gain
+========  ======================  =====================  =====================================================
+
+offset_uv is the first window's differential output over the same sample's gain, less the difference of the two junctions at the operating point. The junctions alone differ by about 100 uV at 1 sigma, so an offset read against zero would fail the row. The difference is read before the first clock edge because the input switches inject charge into the junctions at every edge, and that charge is the block's own offset. Both benches count the edges of ph1 inside their windows, two in each, so a run in which the divider stopped fails the rows chop_clock, offset_clock and offset_nominal_clock.
 
 3 Results
 =========
 
-The figures below come from one run, the ``signoff run signoff/chopamp.toml`` of ``.ci/run`` on a fresh clone of commit 819a25a, called the sign-off run below. The chopped rows at the four corners are as follows.
+The figures below come from one run, the ``signoff run signoff/chopamp.toml`` of ``.ci/run`` on a fresh clone of commit a032dde with an empty HOME, on 8 cores, called the sign-off run below. The chopped rows at the four corners are as follows.
 
-=======  ======  =========  =======  =========  ==================
-corner   gain    gain_22uv  current  ph1 edges  offset_nominal
-=======  ======  =========  =======  =========  ==================
-tt       39.998  39.997     37.37    6          0.0
-ss_hot   40.000  39.999     36.72    6          0.0
-ff_cold  39.992  39.990     36.44    6          0.0
-ff_hot   39.830  39.829     38.93    6          0.0
-=======  ======  =========  =======  =========  ==================
+=======  ======  =========  =======  =========  ==================  ===========
+corner   gain    gain_22uv  current  ph1 edges  offset_nominal      step22_mv
+=======  ======  =========  =======  =========  ==================  ===========
+tt       39.998  39.997     37.37    6          0.000               2.199
+ss_hot   40.000  40.000     36.72    6          -0.008              2.200
+ff_cold  39.992  39.990     36.44    6          0.000               2.198
+ff_hot   39.830  39.829     38.93    6          0.000               2.157
+=======  ======  =========  =======  =========  ==================  ===========
 
-Gain is in dB, current in uA, and offset_nominal, the offset of the sample without mismatch, in uV. The limits of the specification are 40 dB +-0.5 dB for both gains, 60 uA for the current and -10 to 10 uV for the offset. current_hot, at ff, 85 degC, 1.98 V and res and cap low, is 51.74 uA.
+Gain is in dB, current in uA, offset_nominal, the offset of the sample without mismatch, in uV, and step22_mv, the output move of the 22 uV step, in mV. The limits of the specification are 40 dB +-0.5 dB for both gains, 60 uA for the current and -10 to 10 uV for the offset. current_hot, at ff, 85 degC, 1.98 V and res and cap low, is 51.74 uA.
 
-The offset bench ran 40 mismatch samples at each of tt, ss_hot and ff_cold, and every sample counted four ph1 edges. The mean +- 3 sigma figures are as follows.
+The offset bench ran 40 mismatch samples at each of the four corners, and every sample counted four ph1 edges. The locked rows offset and gain_mismatch name no corners, and ``signoff`` runs the samples of such a row at tt alone, so the project rows offset_corners and gain_mismatch_corners hold the same limits over the same 40 samples at every corner. The mean +- 3 sigma figures are as follows.
 
 =======  ===================  =====================
 corner   offset (uV)          gain (dB)
 =======  ===================  =====================
-tt       -1.04 to 1.13        39.838 to 40.164
-ss_hot   -1.96 to 2.06        39.810 to 40.207
+tt       -1.04 to 1.14        39.839 to 40.164
+ss_hot   -1.97 to 2.07        39.810 to 40.207
 ff_cold  -0.84 to 0.89        39.817 to 40.170
+ff_hot   -0.90 to 0.94        39.692 to 39.975
 =======  ===================  =====================
 
-The offset row holds -10 to 10 uV and the gain_mismatch row 39.5 to 40.5 dB. The 3 sigma offset stays within a fifth of its limit, and the gain within 0.19 dB of 40 dB.
+The offset row holds -10 to 10 uV and the gain_mismatch row 39.5 to 40.5 dB. The widest offset is 2.07 uV at ss_hot, 21 % of the limit. The gain comes closest to a limit at ff_hot, 0.19 dB inside 39.5 dB, where the nominal gain is already 0.17 dB low. The tt figures of offset_corners are those of the locked row offset in the same run.
 
 4 Checks of the figures
 =======================
 
-The tests ``tests/test_benches.py`` check the figures in three ways.
+The tests check the window code and the figures of both benches in four ways.
 
-* An ideal chopped stand-in (``tests/cases/chop_standin.spice``) with a gain of 100 and a +-0.6 V differential square wave on ph1 runs through both benches. The offset bench reads it under 0.1 uV at the input, which is 10 uV at the output, and the chop bench reads 40.000 dB within 0.0008 dB. With its ph1 held, both benches count no ph1 edge.
+* ``tests/test_windows.py`` reads each bench's window lines, the ``meas integ`` and the division by the window's length, and runs them on an ideal +-0.6 V square wave that turns at every rising clk edge of that bench. Every window the bench uses, and one window moved 3.3 us off the clk corners, must read under 10 uV at the output, which is 0.1 uV at the input. A ``meas avg`` over 225 to 275 us of the same wave must read over 10 uV, so that the test is seen to fail where it should.
+* An ideal chopped stand-in (``tests/cases/chop_standin.spice``) with a gain of 100 and a +-0.6 V differential square wave on ph1 runs through both benches. The offset bench reads it under 0.1 uV at the input, and the chop bench reads 40.000 dB within 0.0008 dB. With its ph1 held, both benches count no ph1 edge.
+* A stand-in of known figures (``tests/cases/chop_standin_known.spice``) pins the terms that the ideal stand-in leaves at zero. With an own offset of 37 uV and a 0.2 uA load on the inp junction, which parts the junctions by kT/q ln(2 / 1.8) = 2.72 mV, the offset bench must read 37 uV within 0.1 uV. With 43 uA drawn from vdd the chop bench must read idd_ua = 43 uA within 0.01 uA, and with a gain of -100 it must read step22_mv = -2.2 mV. Three changed copies of the benches, ``+5*junction_dc`` in place of ``-junction_dc``, a supply current of the wrong sign and the absolute value of the step, each fail their test (``tests/cases/bench_mutations/``).
 * An operating point of the schematic at tt gives the ratio of the two tail currents, k = 2.00178. With Rf/Rg = 49, k (1 + Rf/Rg) is 40.008 dB, against 39.998 dB from the chop bench at tt in the sign-off run. The 0.01 dB between them is the finite loop gain.
-* The row step22_polarity holds the output move of the +22 uV step positive at every corner. It is 2.157 mV at ff_hot and 2.200 mV at tt.
 
-5 Clock duty
+The row step22_polarity holds the output move of the +22 uV step at 1 mV or more at every corner, so that a step that does not move the output fails it. In the sign-off run it is 2.157 mV at ff_hot and 2.199 mV at tt.
+
+5 Settling before the windows
+=============================
+
+The study bench ``design/chopamp/study/settling.sp`` has the circuit of the two chopped benches and averages the differential output over one chop period from every half clk period, 0 to 237.5 us, in a run of 287.5 us. Its parameter case places the steps of the benches, with none (0), the offset bench's 1 mV step at 62.5 us (1), the chop bench's 22 uV step alone at 62.5 us (2), and the chop bench's 22 uV step with its 1 mV step at 125 us (3). It runs through ``signoff sim`` with the configuration ``design/chopamp/study/settling.toml``, so that its mismatch samples carry the seeds of the first ten samples of the offset row.
+
+.. code-block:: text
+
+   signoff sim design/chopamp/study/settling.toml settling --schematic --corner tt,ss_hot --samples 10 --at case=0,1,2,3
+   .venv/bin/python design/chopamp/study/settling.py
+
+``design/chopamp/study/settling.py`` forms the figures of both benches from windows that start a given time after the start or after the step, and the same figures from windows 100 us later, and prints the worst difference over the ten samples. The study's criteria are 0.05 uV for the offset and 0.01 dB for each gain. The runs were made in ``build/signoff/settling.sim.settling`` on the schematic of commit f0a342b, which commit c5254b4 left unchanged, with the study deck and configuration as committed in c5254b4, and the figures come from ``settling.py`` as committed in a032dde. The runs took 18 minutes on 8 cores. Its worst differences are given below.
+
+=======  ==========  ==========  ===============  ==============  ==============
+corner   settling    offset_uv   offset gain_db   chop gain22_db  chop gain_db
+=======  ==========  ==========  ===============  ==============  ==============
+tt       0 us        -3.3870     -0.1608          -0.1609         -0.2234
+tt       12.5 us     -0.0034     0.0001           0.0014          0.0000
+tt       25 us       -0.0034     0.0001           0.0013          not run
+ss_hot   0 us        -5.7905     -0.2081          -0.2117         -0.3094
+ss_hot   12.5 us     0.0062      -0.0001          -0.0033         0.0001
+ss_hot   25 us       0.0067      0.0000           -0.0035         not run
+=======  ==========  ==========  ===============  ==============  ==============
+
+Offsets are in uV at the input and gains in dB. A window that starts with the run or on the step is outside both criteria at both corners, and a window that starts 12.5 us later is inside them, with at most 0.0062 uV and 0.0033 dB. Both benches were shortened to that settling, the offset bench from 150 to 125 us and the chop bench from 225 to 187.5 us. The chop bench's 1 mV window at 25 us of settling would need its reference window after the end of the 287.5 us run, so it was not formed. The 22 uV gain is the most sensitive figure, because 0.01 dB of its 2.2 mV move is 2.5 uV at the output.
+
+The earlier settling study, ``design/chopamp/study/chopped_settling.py``, runs the offset bench's circuit at tt with one mismatch sample of the kit's tt_mm models (seed 1) for 300 us, with the 1 mV step at 75, 80 or 87.5 us. It averaged its windows with ``meas avg`` and read the window from 225 to 275 us 3.5 uV above the others, input-referred, in all three runs. It now integrates over its windows and averages all eleven windows of the run, where it had dropped the last one. Its run ``build/study/chopped_settling/20261223-074214`` at commit a032dde reads every window from 100 to 250 us within 898.542 to 898.544 uV for all three step times, the window from 225 to 275 us included, so the 3.5 uV was the error of ``meas avg`` at clk corners. The windows at 0 and 25 us read -108.327 and -108.324 uV for this sample.
+
+6 Solver
+========
+
+Every deck of the project runs ngspice's KLU solver except the noise bench. The solver was chosen after each deck of an earlier sign-off run, the ``.ci/run`` of a fresh clone of commit c5254b4 with the same benches, ran at tt once as written and once with the solver line changed, with the sign-off run's ``.spiceinit``, one thread each, outside the repository. The offset bench ran its first mismatch sample and the others the sample without mismatch. The pair_offset bench of ``signoff/prims.toml`` ran its first mismatch sample, and ``benches/clock_duty.sp`` ran at a clk duty of 25 % as ``tests/test_clock.py`` fills it. The figures and times are given below.
+
+============  ==========================  ==========================  ========  ===========
+bench         figure with KLU             figure with the default     KLU (s)   default (s)
+============  ==========================  ==========================  ========  ===========
+offset        -0.05038 uV, 39.9351 dB     -0.05034 uV, 39.9351 dB     30.5      35.1
+chop          39.998 dB, 37.3691 uA       39.998 dB, 37.3701 uA       48.8      53.3
+startup       5.0919 us, 4.4516 mV        5.09186 us, 4.4516 mV       78.1      88.6
+loop          80.6153 deg, 182.433 kHz    80.6153 deg, 182.433 kHz    4.3       4.1
+psrr          65.9093 dB                  65.9093 dB                  3.5       3.1
+pair_offset   0.254497 mV                 0.254497 mV                 0.3       0.2
+clock_duty    20.18 ns gap, 203.66 ns     20.18 ns gap, 203.66 ns     11.5      13.9
+noise         no figure, error            26.1701 nV/rtHz             2.7       3.0
+============  ==========================  ==========================  ========  ===========
+
+Every other figure the decks print agrees within 0.05 %, or within 0.0001 uV for the offset. With KLU the transient benches ran 8 to 17 % faster and the small-signal benches, which take a few seconds, up to 13 % slower, with seven runs sharing the 8 cores. The noise bench runs .noise with KLU but leaves ``inoise_spectrum`` empty, so its figures fail to print and the run ends in an error. It keeps the default solver, with the reason in a comment of the deck.
+
+7 Clock duty
 ============
 
-The offset bench ran once outside CI with clk at 25 %, 50 % and 75 % duty at tt and ss_hot, 10 mismatch samples each, as ``signoff sim signoff/chopamp.toml offset --schematic --corner tt,ss_hot --samples 10 --at duty=0.25,0.5,0.75``. The figures below are mean +- 3 sigma of the 10 samples.
+The offset bench ran with clk at 25 %, 50 % and 75 % duty at tt and ss_hot, 10 mismatch samples each, as ``signoff sim signoff/chopamp.toml offset --schematic --corner tt,ss_hot --samples 10 --at duty=0.25,0.5,0.75`` on commit c5254b4, in ``build/signoff/chopamp.sim.offset``. It took 5.7 minutes on 8 cores. The figures below are mean +- 3 sigma of the 10 samples.
 
 =======  =====  ===================  ===================
 corner   duty   offset (uV)          gain (dB)
@@ -81,17 +134,17 @@ ss_hot   50 %   -1.68 to 1.20        39.810 to 40.204
 ss_hot   75 %   -1.68 to 1.20        39.810 to 40.204
 =======  =====  ===================  ===================
 
-The divider toggles on the rising edge of clk only, so the chopper phases do not follow the duty of clk. The offset of one sample moves by at most 0.01 uV between duties, and the sample without mismatch reads 0.0 uV at every duty.
+The divider toggles on the rising edge of clk only, so the chopper phases do not follow the duty of clk. The offset of one sample moves by at most 0.0095 uV between duties, and the sample without mismatch reads under 0.01 uV at every duty.
 
-6 Fault switch_4x
+8 Fault switch_4x
 =================
 
-6.1 Fault
+8.1 Fault
 ---------
 
 The fault draws S1 of CH_in, the ph1 switch from inp to the gate node gap of pair A, with 16 fingers of 5/0.15 um in place of 4. The patch ``tests/faults/switch_4x.patch`` gives CH_in its own copy of the input quad, so CH_fb and CH_out keep theirs. It must break the row offset_nominal, which holds the offset of the sample without mismatch within -10 to 10 uV at every corner. The switch sizes and the non-overlap gap are those of the design.
 
-6.2 Mechanism
+8.2 Mechanism
 -------------
 
 The extra 60 um of S1 draws a charge dQ from the inp side when ph1 rises and returns it when ph1 falls. Three terms reach the gates of pair A. CH_out switches on the delayed phases ph1d and ph2d, 130 to 320 ns after ph1 and ph2, so it demodulates all three with the same sign.
@@ -100,90 +153,50 @@ The extra 60 um of S1 draws a charge dQ from the inp side when ph1 rises and ret
 * At the falling edge of ph1, a part Qheld of dQ stays on gap for the non-overlap gap t_gap while CH_out still stands in ph1. The term is -(Qheld / Cg) t_gap / T.
 * When S4 closes, Qheld drains into inn through Rs, still inside ph1 of CH_out. The term is -Qheld Rs / T.
 
-T is the chop period of 50 us. Pair A runs in weak inversion, so its output follows 2 n Vt tanh(v / (2 n Vt)) of a gate step v. Each term is reduced by this transfer at the amplitude of its step, which is dQ or Qheld over the capacitance of the node that holds it.
+T is the chop period of 50 us. Pair A runs in weak inversion, so its output follows 2 n Vt tanh(v / (2 n Vt)) of a gate step v, and each term is reduced by this transfer at the amplitude of its step. All three terms are negative, so the fault moves the offset negative at every corner.
 
-While ph1 falls, S1 conducts over the first fraction f = Vov / vdd of the swing, until the gate reaches Vin + Vth. Ron Cg of the wide switch is about 10 ps, against a fall of ph1 of 0.4 to 0.9 ns in the unpatched schematic, so the charge released in that time divides by capacitance and gap takes the share a = Cg / (Cg + Cinp). The gate-side overlap charge of the rest of the swing goes wholly to gap, and the inp-side overlap charge and the body charge go to inp. With Qov the overlap charge of one side, Qch the channel charge and Qbody the body charge of one 20 um switch,
+An earlier form of this sheet gave a prediction of each term at each corner. Its operating-point inputs (Cg, Cinp, t_gap, the threshold of S1 and 2 n Vt of pair A) came from a probe deck that was not kept, so the prediction is no longer given. A junction at 2 uA is a linear source resistance only for a charge that moves its node by much less than Vt, and the charge of the wide S1 moves it by far more. The effect of such dips on the offset budget of the plan (section 4.7), which assumes a linear source, was not studied.
 
-   dQ = 3 (2 Qov + Qch + Qbody)
-
-   Qheld = 3 (Qov (1 - f) + 2 Qov f a + Qch a)
-
-6.3 Hand calculation
---------------------
-
-The charge of one 20 um switch is taken from the Input switch study as follows. The study's figures are for tt and are used at every corner.
-
-=====================================  =====================  ===============================================
-quantity                               value                  source
-=====================================  =====================  ===============================================
-overlap charge of one side, Qov        5.19 fF x vdd          section 6, 18.7 fC for both sides at 1.8 V
-channel charge, Qch                    20.76 fF x Vov         section 7, Cox 8.325 fF/um2, 4 x 4.948 x 0.126 um
-body charge, Qbody                     7.7 fC                 section 6, 39.5 - 13.1 - 18.7 fC
-=====================================  =====================  ===============================================
-
-The other inputs come from an operating point and a 55 us transient of the unpatched schematic at each corner. Each was run as ``ngspice -b probe.sp`` in ``/tmp/switch4x/probe/CORNER``, on the signoff deck of the offset bench with its control block replaced. Rs is Vt / 2 uA. Cg is the gap node, 16 fingers of pair A at their operating-point Cgg plus the overlaps of S1 at 4x and of S4. Cinp is the inp node, the junction's Cpi plus Cgb of the off switch S3 and the overlaps of S1 at 4x and of S3. t_gap is the time from ph1 falling to ph2 rising, both at vdd / 2. 2 n Vt is 2 Id / gm of one finger of pair A. The values and the three terms are given below.
-
-===================================  =======  =======  =======  =======
-quantity                             tt       ss_hot   ff_cold  ff_hot
-===================================  =======  =======  =======  =======
-vdd (V)                              1.800    1.620    1.980    1.980
-input common mode Vin (V)            0.698    0.592    0.814    0.592
-Vth of S1 (V)                        0.620    0.592    0.649    0.542
-Vov = vdd - Vin - Vth (V)            0.483    0.435    0.517    0.846
-Rs (kOhm)                            12.93    15.43    10.05    15.43
-Cg (fF)                              503      499      517      494
-Cinp (fF)                            97       90       108      87
-a                                    0.839    0.847    0.828    0.850
-dQ (fC)                              109.2    100.7    116.9    137.4
-Qheld (fC)                           58.3     52.9     62.7     84.9
-Qheld / Cg (mV)                      115.8    106.0    121.2    171.6
-t_gap (ns)                           20.98    32.51    13.71    14.66
-2 n Vt (mV)                          83.6     95.4     72.0     95.4
-rising-edge term, linear (uV)        -28.2    -31.1    -23.5    -42.4
-held term, linear (uV)               -48.6    -68.9    -33.2    -50.3
-drain term, linear (uV)              -15.1    -16.3    -12.6    -26.2
-sum, linear (uV)                     -91.9    -116.3   -69.3    -118.9
-sum through pair A (uV)              -65.0    -89.4    -45.1    -77.6
-===================================  =======  =======  =======  =======
-
-Through pair A the held charge is the largest term at tt, ss_hot and ff_cold, and the rising-edge term at ff_hot. The prediction for the fault is the sum through pair A.
-
-6.4 Measurement
+8.3 Measurement
 ---------------
 
-The fault entry of ``signoff/chopamp.toml`` runs offset_nominal at the four corners with the patch applied, and the sign-off run counts the fault as caught. The table gives the prediction beside the offset measured in that run.
+The fault entry of ``signoff/chopamp.toml`` runs offset_nominal at the four corners with the patch applied. In the sign-off run the fault is caught, and the offsets read as follows.
 
-=======  ============  ============
-corner   predicted     measured
-=======  ============  ============
-tt       -65.0 uV      -60.4 uV
-ss_hot   -89.4 uV      -78.2 uV
-ff_cold  -45.1 uV      -40.1 uV
-ff_hot   -77.6 uV      -71.8 uV
-=======  ============  ============
+=======  ============  =========
+corner   offset (uV)   gain (dB)
+=======  ============  =========
+tt       -60.34        39.999
+ss_hot   -78.16        39.994
+ff_cold  -40.10        39.995
+ff_hot   -71.74        39.833
+=======  ============  =========
 
-The prediction is 8 to 14 % above the measurement at every corner, and the linear sum 1.5 to 1.7 times above it. The fault breaks offset_nominal at every corner. The plan records -46 uV at tt for the same fault on the first schematic, whose pair A was narrower.
+The fault moves the offset negative at every corner, as the mechanism above gives, and breaks offset_nominal at every corner by a factor of 4 or more, while the gain stays within 0.01 dB of the unpatched bench. The plan records -46 uV at tt for the same fault on the first schematic, whose pair A was narrower.
 
-The prediction treats the source as a linear 13 kOhm, which it is not for these charges. At tt the turn-off charge of the wide S1 pulls ej1 down by 0.74 V, after which the junction cuts off and its 2 uA source restores the node. Without the fault each junction dips by 0.33 V at every chopper edge, alike on both sides. An earlier form of the offset bench subtracted the junctions' average over the window, which holds these dips, and it read +71.2 uV for the fault at tt (the same patch, on the tree of commit 3fc403c with that bench not yet committed). The bench now subtracts the junctions' difference at the operating point. The effect of these dips on the offset budget of the plan (section 4.7), which assumes a linear source, was not studied.
-
-7 Fault unit_dropped
+9 Fault unit_dropped
 ====================
 
-The patch ``tests/faults/unit_dropped.patch`` leaves out the Rg unit between fbp and the divider centre, so fbp follows senp through Rf with no current. The fault entry runs the gain row at the four corners. In the sign-off run the fault is caught, and the chop bench read 2.7 dB at tt, 11.3 dB at ss_hot, 29.4 dB at ff_cold and 21.2 dB at ff_hot, far outside 40 dB +-0.5 dB, and the 22 uV step moved the output the wrong way at tt and ff_cold. The benches take the size of each output move for the gains, so that a fault that turns the output the wrong way still prints a figure, and step22_polarity judges the sign.
+The patch ``tests/faults/unit_dropped.patch`` leaves out the Rg unit between fbp and the divider centre. The centre then hangs on the remaining Rg unit alone, no current flows in either half of the divider, and both fb nodes follow their outputs through Rf, so pair B sees the whole output instead of a fiftieth of it. The fault entry runs the gain row at the four corners. In the sign-off run the fault is caught, and the chop bench reads as follows.
 
-8 Cost
-======
+=======  =========  ===========  ===========
+corner   gain (dB)  gain22 (dB)  step22_mv
+=======  =========  ===========  ===========
+tt       24.88      41.09        -2.494
+ss_hot   23.08      42.05        2.786
+ff_cold  27.85      53.69        -10.634
+ff_hot   12.84      51.47        8.244
+=======  =========  ===========  ===========
 
-One offset sample of 150 us took 31 to 39 s on one thread, measured from the times of the run folders' files in a run of ``signoff run signoff/chopamp.toml`` on 8 cores of the same benches before commit 819a25a, in which the spec check took 637 s. The times of the whole ``.ci/run`` on this machine and on 2 cores are recorded with each landing.
+The benches take the size of each output move for the gains, so that a fault that turns the output the wrong way still prints a figure, and step22_polarity judges the sign.
 
-9 Settling
+The probe deck ``design/chopamp/study/unit_dropped_probe.sp`` shows what the faulty block does. It runs the chop bench's circuit, with its earlier steps at 75 and 150 us, once chopped and twice with clk held low and the chopper phase set low or high by a 1 kOhm pull on the divider output. It ran at tt, and at ff with -40 degC and 1.98 V but typical res and cap, on the tree of commit a032dde with the patch applied and without it, in run folders outside the repository. With the fault the differential output swings 1.45 to 2.17 V peak to peak in every window of every run, chopped or static, and crosses its window mean 71 to 78 times in 50 us, an oscillation of 0.71 to 0.78 MHz, while the window means stay within 30 mV of zero. Without the fault the chopped output ripples by 1.0 to 1.3 mV, the static output holds still, and every run reads 39.99 to 40.00 dB. ``benches/loop.sp`` on the patched schematic of commit f0a342b, whose schematic sources are those of a032dde, gives a phase margin of -81.6 deg at 2.70 MHz at tt, against 80.6 deg at 182 kHz without the patch, so the static loop is unstable with the fault. The gains that the benches read under the fault are averages of an oscillation that does not lock to the chop period, and their size and sign carry no meaning. The sign-off run of commit 819a25a read 2.7 dB at tt with the earlier windows, this sign-off run reads 24.88 dB, and the probe reads 28.58 dB.
+
+10 Cost
+=======
+
+One offset sample of the shortened bench at tt (sample 1) took 30.5 s on one thread with KLU, in the solver comparison of section 6. The spec check of the sign-off run took 700 s on 8 cores, and the whole ``.ci/run`` took 20.0 minutes on 8 cores. The time on 2 cores is recorded with each landing.
+
+11 Not run
 ==========
 
-``design/chopamp/study/chopped_settling.py`` runs the offset bench's circuit at tt with one mismatch sample (seed 1) for 300 us and averages the output over every window of two clk periods that starts on a rising clk edge, input-referred through the gain of 100. Its run ``build/study/chopped_settling/20261223-031545``, with the step moved out of the run, gives -163.843 uV for the window from 0 to 50 us and -108.322 to -108.329 uV for every window from 25 us on. The first window of both benches, from 25 to 75 us, therefore reads within 0.01 uV of the settled value.
-
-Its run ``build/study/chopped_settling/20261223-031418`` puts the 1 mV step at 75 us, 80 us and 87.5 us. Every window from 100 us to 250 us reads 898.562 to 898.566 uV for all three step times, so the offset bench's second window, from 100 to 150 us, does not depend on where in the period the step lands, and it settles within 12.5 us of the step. The window from 225 to 275 us reads 901.9 to 902.1 uV in all three runs, 3.5 uV above the others, although nothing changes at its start. This was not explained. No window of the two benches reaches that late.
-
-10 Not run
-==========
-
-Nothing here is after extraction. The chopped benches ran at the four corners only, not at the crossings of the plan. The fault switch_4x was not run with mismatch samples. The settling study ran at tt with one mismatch sample only.
+Nothing here is after extraction. The chopped benches ran at the four corners only, not at the crossings of the plan. The fault switch_4x was not run with mismatch samples. The settling study ran at tt and ss_hot with ten mismatch samples, not at ff_cold or ff_hot.

@@ -71,7 +71,7 @@ The rows follow the review's order of severity.
      - With the offset row at tt only, a clock that stalls at ss_hot would pass every other row.
      - serious
      - The offset row runs 40 samples at each corner, within 6 s a sample.
-     - ``benches/offset.sp`` on the schematic, 40 samples at each of tt, ss_hot and ff_cold, mean +- 3 sigma within -1.96 to 2.06 uV (the chopped rows datasheet (Chopped gain, offset and supply current), section 3); extraction stays open (``chopamp:spec:offset``)
+     - ``benches/offset.sp`` on the schematic, 40 samples at each of the four corners, mean +- 3 sigma within -1.97 to 2.07 uV in the sign-off run of commit a032dde (the chopped rows datasheet (Chopped gain, offset and supply current), section 3); extraction stays open (``chopamp:spec:offset``, ``chopamp:spec:offset_corners``)
    * - R10
      - Parallel Optuna workers do not repeat for a given seed.
      - minor
@@ -86,7 +86,7 @@ The rows follow the review's order of severity.
      - The offset bench applied no step, so it could not divide each sample by its own gain, and the start-up measure took any crossing.
      - minor
      - The offset bench ends with a 1 mV step, and start-up settling is the last exit from the band.
-     - ``benches/offset.sp`` on the schematic, 40 samples at each of tt, ss_hot and ff_cold, mean +- 3 sigma within -1.96 to 2.06 uV (the chopped rows datasheet (Chopped gain, offset and supply current), section 3); extraction stays open (``chopamp:spec:offset``)
+     - ``benches/offset.sp`` on the schematic, 40 samples at each of the four corners, mean +- 3 sigma within -1.97 to 2.07 uV in the sign-off run of commit a032dde (the chopped rows datasheet (Chopped gain, offset and supply current), section 3); extraction stays open (``chopamp:spec:offset``, ``chopamp:spec:offset_corners``)
    * - R13
      - The pnp model has no process corner, so the cold common mode is 0.818 V at every process, and self-heating at -40 degC is 1.64 uW.
      - minor
@@ -146,7 +146,7 @@ The rows follow the review's order of severity.
      - Averaging from the step reads the gain 0.7 % low.
      - minor
      - The offset bench waits one chop period after the step before it averages.
-     - ``benches/offset.sp`` on the schematic, 40 samples at each of tt, ss_hot and ff_cold, mean +- 3 sigma within -1.96 to 2.06 uV (the chopped rows datasheet (Chopped gain, offset and supply current), section 3); extraction stays open (``chopamp:spec:offset``)
+     - ``benches/offset.sp`` on the schematic, 40 samples at each of the four corners, mean +- 3 sigma within -1.97 to 2.07 uV in the sign-off run of commit a032dde (the chopped rows datasheet (Chopped gain, offset and supply current), section 3); extraction stays open (``chopamp:spec:offset``, ``chopamp:spec:offset_corners``)
    * - R25
      - Unequal coupling of clk and divider edges onto the inputs leaves about 1 uV per fF of difference.
      - minor
@@ -206,7 +206,7 @@ The rows follow the review's order of severity.
      - The two sensor junctions alone differ by about 100 uV at 1 sigma, which at 3 sigma is 30 times the offset limit, so an offset read against zero fails.
      - minor
      - The offset bench reads offset_uv against the junction difference.
-     - ``benches/offset.sp`` on the schematic, 40 samples at each of tt, ss_hot and ff_cold, mean +- 3 sigma within -1.96 to 2.06 uV (the chopped rows datasheet (Chopped gain, offset and supply current), section 3); extraction stays open (``chopamp:spec:offset``)
+     - ``benches/offset.sp`` on the schematic, 40 samples at each of the four corners, mean +- 3 sigma within -1.97 to 2.07 uV in the sign-off run of commit a032dde (the chopped rows datasheet (Chopped gain, offset and supply current), section 3); extraction stays open (``chopamp:spec:offset``, ``chopamp:spec:offset_corners``)
    * - R37
      - The transient decks had been moved to reltol = 1e-4 on the strength of one sample. With a 500 ns step one sample then read 40.62 dB and -9.1 uV instead of 39.99 dB and 0.5 uV, and the divider stopped after one toggle on clk edges of 10 ns to 1 us. A stopped clock still prints 39.99 dB and 0 uV.
      - serious
@@ -236,12 +236,12 @@ The rows follow the review's order of severity.
      - R38 had the window rule backwards. ngspice's ``meas avg`` takes only the time points inside its window, with no interpolation at its ends, and a pulse corner is a time point only to within floating-point residue, so a window placed on clk corners is not safe. A +-1 V, 20 kHz square wave averaged over one period reads -6.9 mV over 225 to 275 us and -3.6 uV over 175 to 225 us, with both windows on pulse corners. The settling study of the chopped rows datasheet had read its window from 225 to 275 us 3.5 uV high, with no explanation.
      - serious
      - Every window average is ``meas tran X integ EXPR from=A to=B`` divided by (B - A).
-     - every window average of the chop, offset and startup benches and of the chopped settling study is an integral over the window divided by its length. ``tests/test_windows.py`` runs each bench's own window code on an ideal +-0.6 V square wave at every window position the bench uses and at one position off the corners, and holds each under 10 uV at the output. Its ``avg`` case at 225 to 275 us shows the error.
+     - every window average of the chop, offset and startup benches and of the chopped settling study is an integral over the window divided by its length. ``tests/test_windows.py`` runs each bench's own window code on an ideal +-0.6 V square wave at every window position the bench uses and at one position off the corners, and holds each under 10 uV at the output. Its ``avg`` case at 225 to 275 us shows the error. The chopped settling study, rerun at commit a032dde with integrals, reads its window from 225 to 275 us with the others (the chopped rows datasheet, section 5).
    * - R43
      - The offset and gain_mismatch rows ran at three of the four corners, with ff_hot left out for CI time, although the specification holds every binding row at every corner and R9 asked for every corner. ff_hot is the fast, hot, high-supply case, where clock charge and well leakage are largest.
      - serious
      - The lock runs both rows at every corner.
-     - the offset and gain_mismatch rows run 40 samples at each of tt, ss_hot, ff_cold and ff_hot on the schematic (``signoff/chopamp.limits.toml``, the lock). Open until extraction (``chopamp:spec:offset``, ``chopamp:spec:gain_mismatch``).
+     - the lock gives the offset and gain_mismatch rows no corners. ``signoff`` runs the samples of such a row at tt alone, so the project rows offset_corners and gain_mismatch_corners of ``signoff/chopamp.toml`` hold the same limits over 40 samples at each of tt, ss_hot, ff_cold and ff_hot. In the sign-off run of commit a032dde the offset reads -1.97 to 2.07 uV and the gain 39.692 to 40.207 dB, mean +- 3 sigma, the least gain at ff_hot (the chopped rows datasheet, section 3). Open until extraction (``chopamp:spec:offset``, ``chopamp:spec:gain_mismatch``, ``chopamp:spec:offset_corners``, ``chopamp:spec:gain_mismatch_corners``).
    * - R44
      - Twelve one-line changes of the check code pass every check test. Among them, ``count != 4`` turned into ``count < 4`` lets a quad with five switches pass, the tests of dummy pitch and dummy W are dropped, the y coordinate of the centroids is ignored, and the resistor centroid tolerance is set to 4.5 nm.
      - serious

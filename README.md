@@ -70,7 +70,7 @@ The 5 nm limit is one grid step, and a difference of exactly that passes. A grou
 
 `jalon sensor` prints the junction signal for one percent of soil water, computed from Table I of the reference paper on the soil-moisture interface by the method of section 1 of the plan, beside the paper's 22 uV.
 
-The chopamp schematic is `design/chopamp/chopamp.spice`, a template whose sizes come from `design/chopamp/sizes.toml`. `make chopamp` fills it, writes each finger as its own device line, and appends the clock path of `design/chopamp/clock.spice`. The static testbenches are `benches/noise.sp`, `benches/loop.sp`, `benches/psrr.sp` and `benches/startup.sp`. The chopped testbenches are `benches/chop.sp` (gain at a 22 uV and a 1 mV step, supply current) and `benches/offset.sp` (residual offset over each sample's own gain, 40 mismatch samples at each of tt, ss_hot, ff_cold and ff_hot). Each window of both benches spans one chop period, two clk periods, and its average is the integral of the output over the window divided by its length, because `meas avg` does not interpolate at the window's ends. Each window starts 12.5 us after the start or the step before it, the settling that the study in `doc/chopped.rst` found enough. Both benches count the ph1 edges inside their windows, so that a stopped clock fails its row. Every deck runs ngspice's KLU solver except `benches/noise.sp`, whose noise figures KLU leaves empty. `signoff sim signoff/chopamp.toml BENCH --schematic` runs one bench at every corner. The chopped figures are in `doc/chopped.rst`. The studies behind the sizes are in `design/chopamp/study/` and their records in `doc/`.
+The chopamp schematic is `design/chopamp/chopamp.spice`, a template whose sizes come from `design/chopamp/sizes.toml`. `make chopamp` fills it, writes each finger as its own device line, and appends the clock path of `design/chopamp/clock.spice`. The static testbenches are `benches/noise.sp`, `benches/loop.sp`, `benches/psrr.sp` and `benches/startup.sp`. The chopped testbenches are `benches/chop.sp` (gain at a 22 uV and a 1 mV step, supply current) and `benches/offset.sp` (residual offset over each sample's own gain, 40 mismatch samples at each of tt, ss_hot, ff_cold and ff_hot). The locked rows offset and gain_mismatch name no corners, and `signoff` runs the samples of such a row at tt alone, so the project rows offset_corners and gain_mismatch_corners hold the same limits at every corner. Each window of both benches spans one chop period, two clk periods, and its average is the integral of the output over the window divided by its length, because `meas avg` does not interpolate at the window's ends. Each window starts 12.5 us after the start or the step before it, the settling that the study in `doc/chopped.rst` found enough. Both benches count the ph1 edges inside their windows, so that a stopped clock fails its row. Every deck runs ngspice's KLU solver except `benches/noise.sp`, whose noise figures KLU leaves empty. `signoff sim signoff/chopamp.toml BENCH --schematic` runs one bench at every corner. The chopped figures are in `doc/chopped.rst`. The studies behind the sizes are in `design/chopamp/study/` and their records in `doc/`.
 
 ## 2 Tools the project needs
 
