@@ -28,7 +28,7 @@ offset    12.5 to 62.5 us         junctions alone        offset_uv
 offset    75 to 125 us            1 mV step at 62.5 us   gain_db, the sample's own gain
 ========  ======================  =====================  =====================================================
 
-offset_uv is the first window's differential output over the same sample's gain, less the difference of the two junctions at the operating point. The junctions alone differ by about 100 uV at 1 sigma, so an offset read against zero would fail the row. The difference is read before the first clock edge because the input switches inject charge into the junctions at every edge, and that charge is the block's own offset. Both benches count the edges of ph1 inside their windows, two in each, so a run in which the divider stopped fails the rows chop_clock, offset_clock and offset_nominal_clock.
+offset_uv is the first window's differential output over the same sample's gain, less the difference of the two junctions at the operating point. The junctions alone differ by 111 uV at 1 sigma at tt, over the 10 samples of the clock duty run of section 7, so an offset read against zero would fail the row. The difference is read before the first clock edge because the input switches inject charge into the junctions at every edge, and that charge is the block's own offset. Both benches count the edges of ph1 inside their windows, two in each, so a run in which the divider stopped fails the rows chop_clock, offset_clock and offset_nominal_clock.
 
 3 Results
 =========
@@ -67,7 +67,7 @@ The tests check the window code and the figures of both benches in four ways.
 * ``tests/test_windows.py`` reads each bench's window lines, the ``meas integ`` and the division by the window's length, and runs them on an ideal +-0.6 V square wave that turns at every rising clk edge of that bench. Every window the bench uses, and one window moved 3.3 us off the clk corners, must read under 10 uV at the output, which is 0.1 uV at the input. A ``meas avg`` over 225 to 275 us of the same wave must read over 10 uV, so that the test is seen to fail where it should.
 * An ideal chopped stand-in (``tests/cases/chop_standin.spice``) with a gain of 100 and a +-0.6 V differential square wave on ph1 runs through both benches. The offset bench reads it under 0.1 uV at the input, and the chop bench reads 40.000 dB within 0.0008 dB. With its ph1 held, both benches count no ph1 edge.
 * A stand-in of known figures (``tests/cases/chop_standin_known.spice``) pins the terms that the ideal stand-in leaves at zero. With an own offset of 37 uV and a 0.2 uA load on the inp junction, which parts the junctions by kT/q ln(2 / 1.8) = 2.72 mV, the offset bench must read 37 uV within 0.1 uV. With 43 uA drawn from vdd the chop bench must read idd_ua = 43 uA within 0.01 uA, and with a gain of -100 it must read step22_mv = -2.2 mV. Three changed copies of the benches, ``+5*junction_dc`` in place of ``-junction_dc``, a supply current of the wrong sign and the absolute value of the step, each fail their test (``tests/cases/bench_mutations/``).
-* An operating point of the schematic at tt gives the ratio of the two tail currents, k = 2.00178. With Rf/Rg = 49, k (1 + Rf/Rg) is 40.008 dB, against 39.998 dB from the chop bench at tt in the sign-off run. The 0.01 dB between them is the finite loop gain.
+* An operating point of the schematic at tt gives the ratio of the two tail currents, k = 2.00178, in the deck of ``test_chopped_gain_against_the_tail_ratio_and_the_divider`` run at commit cc040f2. With Rf/Rg = 49, k (1 + Rf/Rg) is 40.008 dB, against 39.998 dB from the chop bench at tt in the sign-off run. The 0.01 dB between them is the finite loop gain.
 
 The row step22_polarity holds the output move of the +22 uV step at 1 mV or more at every corner, so that a step that does not move the output fails it. In the sign-off run it is 2.157 mV at ff_hot and 2.199 mV at tt.
 
@@ -147,7 +147,7 @@ The fault draws S1 of CH_in, the ph1 switch from inp to the gate node gap of pai
 8.2 Mechanism
 -------------
 
-The extra 60 um of S1 draws a charge dQ from the inp side when ph1 rises and returns it when ph1 falls. Three terms reach the gates of pair A. CH_out switches on the delayed phases ph1d and ph2d, 130 to 320 ns after ph1 and ph2, so it demodulates all three with the same sign.
+The extra 60 um of S1 draws a charge dQ from the inp side when ph1 rises and returns it when ph1 falls. Three terms reach the gates of pair A. CH_out switches on the delayed phases ph1d and ph2d, 203.66 ns after ph1 and ph2 at tt in the clock_duty run of section 6, so it demodulates all three with the same sign.
 
 * At the rising edge of ph1, dQ flows through the source resistance Rs while CH_out still stands in ph2. The term is -dQ Rs / T.
 * At the falling edge of ph1, a part Qheld of dQ stays on gap for the non-overlap gap t_gap while CH_out still stands in ph1. The term is -(Qheld / Cg) t_gap / T.
