@@ -194,7 +194,7 @@ The probe deck ``design/chopamp/study/unit_dropped_probe.sp`` shows what the fau
 10 Cost
 =======
 
-One offset sample of the shortened bench at tt (sample 1) took 30.5 s on one thread with KLU, in the solver comparison of section 6. The spec check of the sign-off run took 700 s on 8 cores, and the whole ``.ci/run`` took 20.0 minutes on 8 cores. The time on 2 cores is recorded with each landing.
+One offset sample of the shortened bench at tt (sample 1) took 30.5 s on one thread with KLU, in the solver comparison of section 6. The spec check of the sign-off run took 700 s on 8 cores, and the whole ``.ci/run`` took 20.0 minutes on 8 cores. On 2 cores (``taskset -c 0,1``), ``.ci/run`` on a fresh clone of commit cc040f2, with the same benches, took 53.9 minutes, of which the spec check took 2404 s and the faults 670 s.
 
 11 Not run
 ==========

@@ -276,7 +276,7 @@ The rows follow the review's order of severity.
      - The CI budget took the 20 % cuts off twice. Taken off once, the estimate for CI on 2 cores after extraction is 106 minutes if an extracted sample with resistance and capacitance takes 1.3 times a schematic sample, and 119 minutes at 1.5 times, against CI's hard limit of 120 minutes.
      - serious
      - The budget is restated. Extraction keeps resistance and capacitance only while CI on 2 cores stays under 100 minutes, and takes capacitance alone otherwise.
-     - the CI times on 8 and on 2 cores are given in each closing note. Open until the 2-core time is under the specification's 60 minutes (``jalon:ci-two-core-time``).
+     - the CI times on 8 and on 2 cores are given in each closing note. With the shortened chopped benches and KLU, ``.ci/run`` on a fresh clone of commit cc040f2 took 53.9 minutes on 2 cores (``taskset -c 0,1``), under the specification's 60 minutes on the schematic, and the item ``jalon:ci-two-core-time`` left the pending list. Extraction will lengthen every sample, so the budget of 13.4 of the plan still decides between "rc" and "c".
    * - R51
      - CapArray refuses two Miller capacitors of one 22.4 um unit each, because two odd groups cannot both take the centre.
      - minor
