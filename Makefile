@@ -5,6 +5,7 @@
 PYTHON_BASE ?= python3
 VENV        ?= .venv
 PYTEST_ARGS ?=
+EXTRAS      ?= test,size
 PYTHON      := $(VENV)/bin/python
 JALON       := $(PYTHON) -m jalon
 OUT         := build/gds
@@ -21,7 +22,7 @@ all: prims chopamp
 $(PYTHON): pyproject.toml
 	$(PYTHON_BASE) -m venv $(VENV)
 	$(PYTHON) -m pip install --quiet --upgrade pip
-	$(PYTHON) -m pip install --quiet -e ".[test]"
+	$(PYTHON) -m pip install --quiet -e ".[$(EXTRAS)]"
 	touch $(PYTHON)
 
 # ------------------------------------------------------------------------------

@@ -12,6 +12,10 @@ import time
 import tomllib
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from jalon import spice  # noqa: E402
+
 HERE  = Path(__file__).resolve().parent
 ROOT  = HERE.parent
 BUILD = ROOT / "build" / "study" / "passives"
@@ -21,7 +25,6 @@ KIT   = "sky130A/libs.tech/combined/sky130.lib.spice"
 TOLERANCE = 0.02
 TEMP      = 27.0
 FREQUENCY = 1e3
-FIGURE    = re.compile(r"^\s*([a-z_0-9]+)\s*=\s*(\S+)\s*$")
 
 # ------------------------------------------------------------------------------
 # kit constants, nominal, from the combined models of res_high_po and cap_mim_m3_1
@@ -86,25 +89,6 @@ def mim_capacitance(w, l):
 # reading
 # ------------------------------------------------------------------------------
 
-def parse_figures(text, names):
-    found = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if not match or match.group(1) not in names:
-            continue
-        try:
-            value = float(match.group(2))
-        except ValueError:
-            raise StudyError(f"unreadable figure line '{line.strip()}'") from None
-        if not math.isfinite(value):
-            raise StudyError(f"figure {match.group(1)} is {match.group(2)}")
-        found[match.group(1)] = value
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise StudyError(f"ngspice printed no {', '.join(missing)}")
-    return found
-
-
 def subcircuit_ports(path, cell):
     for line in Path(path).read_text().splitlines():
         parts = line.split()
@@ -136,13 +120,12 @@ def kit_library():
 
 
 def ngspice(deck, folder, names):
-    path = folder / f"{deck[0]}.sp"
-    path.write_text(deck[1])
-    run = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True)
-    (folder / f"{deck[0]}.log").write_text(run.stdout + run.stderr)
-    if run.returncode != 0:
-        raise StudyError(f"ngspice failed on {path} (exit {run.returncode})")
-    return parse_figures(run.stdout, names)
+    name, text = deck
+    try:
+        figures = spice.run(text, folder, names, deck_name=name)
+    except spice.SimulationError as error:
+        raise StudyError(f"{name}: {error}") from None
+    return {figure: figures[figure][-1] for figure in names}
 
 
 def extract(folder, cells):

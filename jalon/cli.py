@@ -97,6 +97,50 @@ def sensor(args):
 
 
 # ------------------------------------------------------------------------------
+# jalon size
+# ------------------------------------------------------------------------------
+
+def size(args):
+    import shutil
+    from .size.space import SizingError, read_toml
+    from .size import study
+    from .size.chopamp import Design
+    if args.block != "chopamp":
+        raise UsageError(f"unknown block '{args.block}' (known: chopamp)")
+    if args.trials < 1:
+        raise UsageError(f"--trials must be at least 1, got {args.trials}")
+    if args.workers is not None and args.workers < 1:
+        raise UsageError(f"--workers must be at least 1, got {args.workers}")
+    if shutil.which("ngspice") is None:
+        raise UsageError("ngspice is not on PATH")
+    try:
+        design = Design(args.root)
+        if args.sizes:
+            design.sizes = read_toml(args.sizes, "sizes file")
+        design.space.apply(design.sizes, design.space.start(design.sizes))
+    except SizingError as error:
+        raise UsageError(str(error)) from None
+    output = Path(args.output)
+    command = f"jalon size chopamp --seed {args.seed} --trials {args.trials}"
+    trials, best = study.run_study(design, args.seed, args.trials, output, args.workers)
+    feasible = sum(trial.feasible for trial in trials)
+    print(f"size: {len(trials)} trials, {feasible} feasible, records in {output}")
+    if best is None:
+        print("size: no trial is feasible, so no sizes are written", file=sys.stderr)
+        return 1
+    study.write_sizes(output / "best_sizes.toml", best, args.seed, args.trials, command)
+    print(f"size: best trial {best.number}, worst noise {best.objective:.2f} nV/rtHz, NEF {best.nef:.2f}, "
+          f"area {best.area_um2:.0f} um2, sizes {output / 'best_sizes.toml'}")
+    if args.pareto:
+        _, front = study.run_pareto(design, args.seed, args.trials, output, args.workers)
+        print(f"size: Pareto front of {len(front)} feasible points in {output / 'pareto.csv'}")
+        if not front:
+            print("size: no NSGA-II point is feasible", file=sys.stderr)
+            return 1
+    return 0
+
+
+# ------------------------------------------------------------------------------
 # parser
 # ------------------------------------------------------------------------------
 
@@ -166,6 +210,17 @@ def parser():
     checker.add_argument("--cell")
     checker.add_argument("--ring", action="append", metavar="CELL", help="a cell that must have a guard ring")
     checker.set_defaults(run=check)
+
+    sizing = commands.add_parser("size", help="corner-constrained sizing of a block")
+    sizing.add_argument("block", help="the block to size: chopamp")
+    sizing.add_argument("--seed", type=int, default=7, help="seed of the TPE and NSGA-II samplers")
+    sizing.add_argument("--trials", type=int, default=200, help="trials of the study, and of the front")
+    sizing.add_argument("--pareto", action="store_true", help="also run NSGA-II on noise, current and area")
+    sizing.add_argument("--sizes", help="sizes to start from (default: design/chopamp/sizes.toml)")
+    sizing.add_argument("--workers", type=int, help="ngspice runs side by side (default: the usable cores)")
+    sizing.add_argument("--root", default=".", help="project root holding design/, benches/ and signoff/")
+    sizing.add_argument("-o", "--output", default="build/size/chopamp")
+    sizing.set_defaults(run=size)
 
     moisture = commands.add_parser("sensor", help="junction signal per percent of soil water")
     moisture.add_argument("--table", help="table of theta_g, dTm_degC, q_J_per_m, theta_v in place of Table I")

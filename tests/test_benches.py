@@ -5,10 +5,11 @@
 import math
 import os
 import re
-import subprocess
 from pathlib import Path
 
 import pytest
+
+from jalon import spice
 
 ROOT   = Path(__file__).resolve().parent.parent
 NUMBER = r"[-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?"
@@ -26,18 +27,7 @@ def run_deck(bench, cells, folder, params, deck=None):
     deck = Path(deck or ROOT / "benches" / f"{bench}.sp").read_text().split("\n", 1)[1]
     deck = re.sub(r"^\.end\s*$", "", deck, flags=re.M)
     tail = [f".param {name} = {value}" for name, value in params.items()] + [".end"]
-    (folder / "run.sp").write_text("\n".join(lines) + "\n" + deck + "\n".join(tail) + "\n")
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
-    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=600)
-    return done
-
-
-def figures_of(done):
-    assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
-    figures = {}
-    for name, value in re.findall(rf"^(\w+) = ({NUMBER})\s*$", done.stdout, re.M):
-        figures.setdefault(name, []).append(float(value))
-    return figures
+    return spice.run("\n".join(lines) + "\n" + deck + "\n".join(tail) + "\n", folder, timeout=600)
 
 
 # ------------------------------------------------------------------------------
@@ -49,8 +39,8 @@ def test_loop_probe_on_known_loops(second, margin, tmp_path):
     # By hand: 1000 x 100 Hz / f with a second pole at 100 kHz crosses where
     # x (1 + x) = 1 for x = (f / 100 kHz)^2, so f = 78.6 kHz and the margin is
     # 90 - atan(0.786) = 51.8 deg. Without the second pole it crosses at 100 kHz.
-    figures = figures_of(run_deck("loop", ROOT / "tests" / "cases" / "loop_standin.spice", tmp_path,
-                                  {"vdd": 1.8, "second": second}))
+    figures = run_deck("loop", ROOT / "tests" / "cases" / "loop_standin.spice", tmp_path,
+                       {"vdd": 1.8, "second": second})
     assert len(figures["pm_deg"]) == 2 and len(figures["pm_cm_deg"]) == 2
     for value in figures["pm_deg"]:
         assert value == pytest.approx(margin, abs=1.0)
@@ -70,9 +60,9 @@ def test_loop_probe_fails_without_a_crossing(tmp_path):
     # a loop gain under one everywhere gives no crossover, which must void the run
     cells = tmp_path / "weak.spice"
     cells.write_text((ROOT / "tests" / "cases" / "loop_standin.spice").read_text().replace("50000 *", "20 *"))
-    done = run_deck("loop", cells, tmp_path, {"vdd": 1.8, "second": 1e12})
-    assert "measure  ugf_hz" in done.stdout + done.stderr
-    assert not re.search(rf"^pm_deg = {NUMBER}\s*$", done.stdout, re.M)
+    with pytest.raises(spice.SimulationError, match="measure  ugf_hz"):
+        run_deck("loop", cells, tmp_path, {"vdd": 1.8, "second": 1e12})
+    assert not re.search(rf"^pm_deg = {NUMBER}\s*$", (tmp_path / "run.log").read_text(), re.M)
 
 
 # ------------------------------------------------------------------------------
@@ -80,14 +70,13 @@ def test_loop_probe_fails_without_a_crossing(tmp_path):
 # ------------------------------------------------------------------------------
 
 def test_noise_bench_takes_vcm_when_given(tmp_path):
-    figures = figures_of(run_deck("noise", ROOT / "tests" / "cases" / "loop_standin.spice", tmp_path,
-                                  {"vdd": 1.8, "vcm": 0.55}))
+    figures = run_deck("noise", ROOT / "tests" / "cases" / "loop_standin.spice", tmp_path, {"vdd": 1.8, "vcm": 0.55})
     assert figures["vcm_v"] == [pytest.approx(0.55, abs=1e-6)]
 
 
 def test_noise_bench_follows_the_junction_by_default(tmp_path):
     # the pnp at 2 uA and 27 degC sits between the 85 degC and -40 degC edges
-    figures = figures_of(run_deck("noise", ROOT / "tests" / "cases" / "loop_standin.spice", tmp_path, {"vdd": 1.8}))
+    figures = run_deck("noise", ROOT / "tests" / "cases" / "loop_standin.spice", tmp_path, {"vdd": 1.8})
     assert 0.60 < figures["vcm_v"][0] < 0.80
 
 
@@ -95,7 +84,7 @@ def test_noise_bench_runs_both_phases_on_the_schematic(tmp_path):
     from jalon.blocks import schematic
     design = ROOT / "design" / "chopamp"
     cells = schematic.write(tmp_path / "chopamp.spice", parts=[design / "clock.spice"], design=design)
-    figures = figures_of(run_deck("noise", cells, tmp_path, {"vdd": 1.8}))
+    figures = run_deck("noise", cells, tmp_path, {"vdd": 1.8})
     assert figures["phase_v"][0] == pytest.approx(0.0, abs=0.05)
     assert figures["phase_v"][1] == pytest.approx(1.8, abs=0.05)
     assert len(figures["vn_20k_nv"]) == 2 and all(0 < v < 35 for v in figures["vn_20k_nv"])
@@ -106,8 +95,7 @@ def test_noise_bench_runs_both_phases_on_the_schematic(tmp_path):
 # ------------------------------------------------------------------------------
 
 def chopped(bench, tmp_path, stopped=0):
-    return figures_of(run_deck(bench, ROOT / "tests" / "cases" / "chop_standin.spice", tmp_path,
-                               {"vdd": 1.8, "stopped": stopped}))
+    return run_deck(bench, ROOT / "tests" / "cases" / "chop_standin.spice", tmp_path, {"vdd": 1.8, "stopped": stopped})
 
 
 def test_chop_windows_average_the_ripple_away(tmp_path):
@@ -157,8 +145,7 @@ KNOWN_CASES = {
 
 def known(case, folder, deck=None):
     bench, params = KNOWN_CASES[case]
-    folder.mkdir(exist_ok=True)
-    return figures_of(run_deck(bench, KNOWN_STANDIN, folder, {"vdd": 1.8, **params}, deck))
+    return run_deck(bench, KNOWN_STANDIN, folder, {"vdd": 1.8, **params}, deck)
 
 
 def offset_is_the_own_offset(figures):
@@ -285,10 +272,7 @@ echo "k = $&k"
 .endc
 .end
 """
-    (tmp_path / "op.sp").write_text(deck)
-    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
-    done = subprocess.run(["ngspice", "-b", "op.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=600)
-    k = figures_of(done)["k"][0]
+    k = spice.run(deck, tmp_path, ["k"], deck_name="op", timeout=600)["k"][0]
 
     # both pairs in weak inversion at one current density, so gmA / gmB is the tail ratio
     ratio = sizes["divider"]["rf_units"]

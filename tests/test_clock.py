@@ -4,17 +4,17 @@
 
 import os
 import re
-import subprocess
 from pathlib import Path
 from string import Template
 
 import pytest
 
+from jalon import spice
+
 ROOT = Path(__file__).resolve().parent.parent
 CLOCK = ROOT / "design" / "chopamp" / "clock.spice"
 DUTY_DECK = ROOT / "benches" / "clock_duty.sp"
 KIT = "sky130A/libs.tech/combined/sky130.lib.spice"
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 TT = {"corner": "tt", "temp": "27", "vdd": "1.8"}
 
@@ -58,19 +58,8 @@ def fill(text, **fields):
 
 
 def simulate(deck, folder, names):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "deck.sp").write_text(deck)
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / "deck.log").write_text(log)
-    assert result.returncode == 0, f"ngspice exit {result.returncode}"
-    errors = [line for line in log.splitlines() if line.startswith("Error")]
-    assert not errors, errors[0]
-    figures = {name: float(value) for name, value in re.findall(rf"^(\w+) = ({NUMBER})\s*$", result.stdout, re.M)}
-    missing = [name for name in names if name not in figures]
-    assert not missing, f"no value for {', '.join(missing)}"
-    return figures
+    figures = spice.run(deck, folder, names, deck_name="deck")
+    return {name: values[-1] for name, values in figures.items()}
 
 
 # ------------------------------------------------------------------------------

@@ -3,7 +3,6 @@
 # ==============================================================================
 
 import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -48,9 +47,7 @@ def test_hand_values_match_a_schematic_run(tmp_path):
         'echo "unit_f = $&c"',
         ".endc",
         ".end", ""])
-    (tmp_path / "units.sp").write_text(deck)
-    run = subprocess.run(["ngspice", "-b", "units.sp"], cwd=tmp_path, capture_output=True, text=True)
-    figures = passives.parse_figures(run.stdout, ["unit_ohm", "unit_f"])
+    figures = passives.ngspice(("units", deck), tmp_path, ["unit_ohm", "unit_f"])
     assert figures["unit_ohm"] == pytest.approx(passives.unit_resistance(2.0, 32.0), rel=1e-3)
     assert figures["unit_f"] == pytest.approx(passives.mim_capacitance(10.0, 10.0), rel=1e-3)
 
@@ -64,16 +61,28 @@ def test_ratio_sigma_grows_with_fewer_units():
 # readers
 # ------------------------------------------------------------------------------
 
-def test_figures_read():
-    text = "noise\nunit_ohm = 5.395e+03\ngroup_ohm = 5.395e+04\n"
-    assert passives.parse_figures(text, ["unit_ohm", "group_ohm"]) == {"unit_ohm": 5395.0, "group_ohm": 53950.0}
+def printing(lines):
+    # a deck that only echoes the given lines, to try the reader without the kit
+    echoes = [f'echo "{line}"' for line in lines]
+    return "\n".join(["* passives: printed figures", "v1 a 0 dc 1", "r1 a 0 1k", ".control", "op", *echoes,
+                      ".endc", ".end", ""])
 
 
-@pytest.mark.parametrize("text", ["", "unit_ohm = 5.4e3\n", "unit_ohm = 5.4e3\ngroup_ohm = nan\n",
-                                  "unit_ohm = 5.4e3\ngroup_ohm = 1.2.3\n"])
-def test_missing_or_garbled_figures_fail(text):
-    with pytest.raises(passives.StudyError):
-        passives.parse_figures(text, ["unit_ohm", "group_ohm"])
+def test_figures_read(tmp_path):
+    deck = printing(["noise", "unit_ohm = 5.395e+03", "group_ohm = 5.395e+04"])
+    figures = passives.ngspice(("figures", deck), tmp_path, ["unit_ohm", "group_ohm"])
+    assert figures == {"unit_ohm": 5395.0, "group_ohm": 53950.0}
+
+
+@pytest.mark.parametrize("lines, reason", [
+    ([],                                          "no unit_ohm, group_ohm printed"),
+    (["unit_ohm = 5.4e3"],                        "no group_ohm printed"),
+    (["unit_ohm = 5.4e3", "group_ohm = nan"],     "group_ohm is not finite"),
+    (["unit_ohm = 5.4e3", "group_ohm = 1.2.3"],   "unreadable figure"),
+])
+def test_missing_or_garbled_figures_fail(lines, reason, tmp_path):
+    with pytest.raises(passives.StudyError, match=reason):
+        passives.ngspice(("figures", printing(lines)), tmp_path, ["unit_ohm", "group_ohm"])
 
 
 def test_netlist_readers(tmp_path):

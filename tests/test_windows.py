@@ -3,10 +3,11 @@
 # ==============================================================================
 
 import re
-import subprocess
 from pathlib import Path
 
 import pytest
+
+from jalon import spice
 
 ROOT    = Path(__file__).resolve().parent.parent
 NUMBER  = r"[-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?"
@@ -75,11 +76,8 @@ def square_wave_deck(windows, delay, run):
 
 
 def run_square_wave(deck, folder):
-    (folder / "run.sp").write_text(deck)
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
-    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=300)
-    assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
-    return {name: float(value) for name, value in re.findall(rf"^(\w+) = ({NUMBER})\s*$", done.stdout, re.M)}
+    figures = spice.run(deck, folder, timeout=300)
+    return {name: values[-1] for name, values in figures.items()}
 
 
 # ------------------------------------------------------------------------------

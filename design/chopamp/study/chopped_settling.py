@@ -5,17 +5,14 @@
 import argparse
 import os
 import re
-import subprocess
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT   = Path(__file__).resolve().parents[3]
 BUILD  = ROOT / "build" / "study" / "chopped_settling"
 PERIOD = 25e-6          # clk period; a chop period is two of them
 SPAN   = 300e-6
-NUMBER = r"[-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?"
 
 
 class StudyError(Exception):
@@ -41,19 +38,11 @@ def bench_body(step):
     return "\n".join(lines) + "\n", starts
 
 
-def run(folder, step, seed, cells, library):
-    folder.mkdir(parents=True, exist_ok=True)
+def deck(step, seed, cells, library):
     body, starts = bench_body(step)
     head = [f"* chopped settling, step at {step * 1e6:g} us, mismatch seed {seed}", f".lib {library} tt_mm",
             f".option seed={seed}", ".temp 27", ".param vdd = 1.8", f".include {cells}"]
-    (folder / "run.sp").write_text("\n".join(head) + "\n" + body)
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
-    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=3600)
-    (folder / "run.log").write_text(done.stdout + done.stderr)
-    found = dict(re.findall(rf"^(window_\d+) = ({NUMBER})\s*$", done.stdout, re.M))
-    if done.returncode != 0 or len(found) != len(starts):
-        raise StudyError(f"ngspice failed or printed {len(found)} of {len(starts)} windows, see {folder / 'run.log'}")
-    return [(start, float(found[f"window_{k}"])) for k, start in enumerate(starts)]
+    return "\n".join(head) + "\n" + body, starts
 
 
 def main(argv=None):
@@ -62,6 +51,7 @@ def main(argv=None):
     parser.add_argument("--steps", default="75,80,87.5", help="step times, us")
     args = parser.parse_args(argv)
     sys.path.insert(0, str(ROOT))
+    from jalon import spice
     from jalon.blocks import schematic
 
     folder = BUILD / time.strftime("%Y%m%d-%H%M%S")
@@ -69,9 +59,16 @@ def main(argv=None):
     cells = schematic.write(folder / "chopamp.spice", parts=[design / "clock.spice"], design=design)
     library = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
     steps = [float(value) * 1e-6 for value in args.steps.split(",")]
-    with ThreadPoolExecutor(max_workers=len(steps)) as pool:
-        results = list(pool.map(lambda step: run(folder / f"step_{step * 1e6:g}us", step, args.seed, cells,
-                                                 library), steps))
+
+    # one run a step, side by side
+    decks = [deck(step, args.seed, cells, library) for step in steps]
+    jobs = [(text, folder / f"step_{step * 1e6:g}us", [f"window_{k}" for k in range(len(starts))])
+            for step, (text, starts) in zip(steps, decks)]
+    results = []
+    for (_, starts), figures in zip(decks, spice.run_all(jobs, len(steps), timeout=3600)):
+        if isinstance(figures, spice.SimulationError):
+            raise StudyError(str(figures))
+        results.append([(start, figures[f"window_{k}"][-1]) for k, start in enumerate(starts)])
 
     # each window's average, input-referred through the nominal gain of 100
     print(f"chopped_settling: run folder {folder}, tt, mismatch seed {args.seed}")

@@ -3,8 +3,6 @@
 # ==============================================================================
 
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -46,6 +44,7 @@ echo "out_cm_v = $&out_cm_v"
 
 def main():
     sys.path.insert(0, str(ROOT))
+    from jalon import spice
     from jalon.blocks import schematic
 
     kit = Path(os.environ["PDK_ROOT"]) / KIT
@@ -55,19 +54,15 @@ def main():
     failed = False
     print(f"{'crossing':12s} {'process':7s} {'temp':>5s} {'vdd':>5s} {'res':4s} {'idd uA':>7s} {'out cm V':>8s}")
     for name, process, temp, vdd, res, vcm in CROSSINGS:
-        folder = BUILD / name
-        folder.mkdir(exist_ok=True)
-        (folder / "run.sp").write_text(DECK.format(name=name, kit=kit, process=process, res=res, cells=cells,
-                                                   temp=temp, vdd=vdd, vcm=vcm))
-        (folder / ".spiceinit").write_text("set num_threads=1\n")
-        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
-        found = dict(re.findall(r"^(idd_ua|out_cm_v) = ([-+.\deE]+)\s*$", done.stdout, re.M))
-        if done.returncode or len(found) != 2:
-            print(f"{name:12s} failed, see {folder / 'run.sp'}")
+        deck = DECK.format(name=name, kit=kit, process=process, res=res, cells=cells, temp=temp, vdd=vdd, vcm=vcm)
+        try:
+            found = spice.run(deck, BUILD / name, ("idd_ua", "out_cm_v"))
+        except spice.SimulationError as error:
+            print(f"{name:12s} failed, {error}")
             failed = True
             continue
-        print(f"{name:12s} {process:7s} {temp:5d} {vdd:5.2f} {res:4s} {float(found['idd_ua']):7.1f} "
-              f"{float(found['out_cm_v']):8.3f}")
+        print(f"{name:12s} {process:7s} {temp:5d} {vdd:5.2f} {res:4s} {found['idd_ua'][-1]:7.1f} "
+              f"{found['out_cm_v'][-1]:8.3f}")
     return 1 if failed else 0
 
 

@@ -17,6 +17,10 @@ from string import Template
 
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[2]
+sys.path.insert(0, str(ROOT))
+
+from jalon import spice  # noqa: E402
+
 DESIGN = ROOT / "design" / "chopamp"
 CLOCK = DESIGN / "clock.spice"
 SIZES = DESIGN / "sizes.toml"
@@ -143,7 +147,6 @@ wrdata spectrum.txt all
 
 QUANTITIES = ("id", "gm", "gds", "vds", "vdsat")
 
-NUMBER = r"[-+]?(?:\d+(?:\.\d*)?|\.\d+)(?:[eE][-+]?\d+)?"
 MOS_WHOLE = re.compile(r"^onoise\.m\.(?P<path>.+)\.msky130_fd_pr__[a-z0-9_]+$")
 MOS_PART = re.compile(r"^onoise\.m\.(?P<path>.+)\.msky130_fd_pr__[a-z0-9_]+\.(?P<part>\w+)$")
 RES_WHOLE = re.compile(r"^onoise_r\.(?P<path>.+)$")
@@ -241,26 +244,14 @@ class Condition:
 
     def simulate(self, folder, pdk_root):
         shutil.rmtree(folder, ignore_errors=True)
-        folder.mkdir(parents=True)
-        (folder / "noise_table.sp").write_text(self.deck(pdk_root))
-        (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
-        try:
-            result = subprocess.run(["ngspice", "-b", "noise_table.sp"], cwd=folder, capture_output=True,
-                                    text=True, timeout=600)
-        except (OSError, subprocess.TimeoutExpired) as error:
-            raise RunError(f"ngspice did not run: {error}")
-        (folder / "noise_table.log").write_text(result.stdout + result.stderr)
-        if result.returncode != 0:
-            raise RunError(f"ngspice exit {result.returncode}")
-        for line in result.stdout.splitlines():
-            match = re.match(rf"^(\w+)\s*=\s*({NUMBER})\s*$", line)
-            if match:
-                self.figures[match.group(1)] = float(match.group(2))
         wanted = ["vcm_v", "source_a_v", "rg_unit_ohm"]
         wanted += [f"{device}_{quantity}" for device, *_ in OPERATING for quantity in QUANTITIES]
-        missing = [name for name in wanted if name not in self.figures]
-        if missing:
-            raise RunError(f"no operating point value for {', '.join(missing)}")
+        try:
+            figures = spice.run(self.deck(pdk_root), folder, wanted, deck_name="noise_table",
+                                settings=("set ngbehavior=hsa",), timeout=600)
+        except spice.SimulationError as error:
+            raise RunError(str(error)) from None
+        self.figures = {name: values[-1] for name, values in figures.items()}
         self.read_spectrum(folder / "spectrum.txt")
 
     def read_spectrum(self, path):

@@ -7,15 +7,17 @@ import math
 import os
 import re
 import shutil
-import subprocess
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 from string import Template
 
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[2]
+sys.path.insert(0, str(ROOT))
+
+from jalon import spice  # noqa: E402
+
 DECK = HERE / "switch_ron.sp"
 BUILD = ROOT / "build" / "study" / "switch"
 KIT = "sky130A/libs.tech/combined/sky130.lib.spice"
@@ -103,25 +105,19 @@ class Case:
             PDK_ROOT=pdk_root, corner=corner, temp=temp, vdd=f"{vdd:.2f}", vin=f"{self.vin:.2f}",
             switch=switch_subcircuit(nfet, wn, body, wp), nfet=f"msky130_fd_pr__{nfet}")
 
-    def run(self, pdk_root):
-        folder = BUILD / self.name
-        shutil.rmtree(folder, ignore_errors=True)
-        folder.mkdir(parents=True)
-        (folder / "switch_ron.sp").write_text(self.deck(pdk_root))
-        (folder / ".spiceinit").write_text("set num_threads=1\n")
-        log = folder / "switch_ron.log"
-        try:
-            result = subprocess.run(["ngspice", "-b", "switch_ron.sp"], cwd=folder, capture_output=True,
-                                    text=True, timeout=300)
-        except (OSError, subprocess.TimeoutExpired) as error:
-            self.error = f"ngspice did not run: {error}"
+    @property
+    def folder(self):
+        return BUILD / self.name
+
+    def read(self, result):
+        # The meas lines print padded and with their bounds, and the model bin prints as a
+        # table, so both are read from the log here and not from the runner's figures.
+        if isinstance(result, spice.SimulationError):
+            self.error = str(result)
             return self
-        log.write_text(result.stdout + result.stderr)
-        self.parse(result.stdout)
+        self.parse((self.folder / "switch_ron.log").read_text())
         missing = [name for name in DECK_FIGURES if name not in self.figures]
-        if result.returncode != 0:
-            self.error = f"ngspice exit {result.returncode}"
-        elif missing:
+        if missing:
             self.error = f"no value for {', '.join(missing)}"
         elif not {"toxe", "epsrox", "tnom"} <= self.model.keys():
             self.error = "no model bin printed"
@@ -294,8 +290,12 @@ def main():
                 cases[(switch[0], condition[0], vin)] = Case(switch, condition, vin)
 
     start = time.monotonic()
-    with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
-        list(pool.map(lambda case: case.run(pdk_root), cases.values()))
+    for case in cases.values():
+        shutil.rmtree(case.folder, ignore_errors=True)
+    jobs = [(case.deck(pdk_root), case.folder) for case in cases.values()]
+    results = spice.run_all(jobs, args.jobs, deck_name="switch_ron", timeout=300)
+    for case, result in zip(cases.values(), results):
+        case.read(result)
     elapsed = time.monotonic() - start
 
     ron_table(cases)
