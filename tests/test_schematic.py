@@ -26,6 +26,14 @@ def test_repeat_writes_one_line_per_finger():
     assert text.splitlines() == [f"xma_{i} d g s b nfet W=4.8 L=1.5" for i in (1, 2, 3)]
 
 
+def test_merge_writes_one_kit_device_of_m_fingers():
+    text = fill("xma d g s b nfet W={pair.w} L={pair.l} $ repeat {pair.fingers}\n"
+                "xmb d g s b nfet W=1 L=1 $ repeat 1\n"
+                "xr a b vss res W=1 L=32 $ series {divider.units}\n", SIZES, merge=True)
+    assert text.splitlines() == ["xma_1 d g s b nfet W=4.8 L=1.5 m=3", "xmb_1 d g s b nfet W=1 L=1",
+                                 "xr_1 a xr_n1 vss res W=1 L=32", "xr_2 xr_n1 b vss res W=1 L=32"]
+
+
 def test_series_chains_units_between_the_end_nodes():
     text = fill("xr a b vss res W=1 L=32 $ series {divider.units}\n", SIZES)
     assert text.splitlines() == ["xr_1 a xr_n1 vss res W=1 L=32", "xr_2 xr_n1 b vss res W=1 L=32"]

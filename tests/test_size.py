@@ -155,8 +155,7 @@ def test_offset_adds_the_folding_sources_by_their_gm():
     folded = chopamp.offset_3sigma_mv(filled, {"gm_ma1": 1e-5, "gm_mb1": 0.0, "gm_mfp": 1e-5, "gm_mkp": 0.0},
                                       models, matching)
     fold = filled["fold"]
-    ratio = fold["fingers"] / filled["pair_a"]["fingers"]
-    term = 3e3 * math.sqrt(2) * 5.856e-3 / math.sqrt(fold["w"] * fold["l"] * fold["fingers"]) * ratio
+    term = 3e3 * math.sqrt(2) * 5.856e-3 / math.sqrt(fold["w"] * fold["l"] * fold["fingers"])
     assert folded == pytest.approx(math.hypot(alone, term), rel=1e-9)
 
 
@@ -173,14 +172,13 @@ def test_switch_figures_by_hand():
     figures = {"gds_chin_s1": 2.5e-4, "gds_chin_s3": 1e-12, "gds_chfb_s1": 1e-12, "gds_chfb_s3": 5e-4,
                "r_unit_ohm": 5000.0, "cgg_ma1": 40e-15, "cgg_mb1": -40e-15}
     ron_in, ron_fb, loss_in, loss_fb = chopamp.switch_figures(filled, figures, 27)
-    fingers = filled["ch_in"]["fingers"]
-    assert ron_in == pytest.approx(1 / (fingers * 2.5e-4))
-    assert ron_fb == pytest.approx(1 / (fingers * 5e-4))
+    assert ron_in == pytest.approx(4000.0)
+    assert ron_fb == pytest.approx(2000.0)
     junction = 1.380649e-23 * 300.15 / 1.602176634e-19 / 2e-6
-    fraction = 4 * (ron_in + junction) * 40e-15 * filled["pair_a"]["fingers"] * 20e3
+    fraction = 4 * (4000.0 + junction) * 40e-15 * 20e3
     assert loss_in == pytest.approx(-20 * math.log10(1 - fraction))
     rf = filled["divider"]["rf_units"]
-    fraction = 4 * (ron_fb + 5000.0 * rf / (1 + rf)) * 40e-15 * filled["pair_b"]["fingers"] * 20e3
+    fraction = 4 * (2000.0 + 5000.0 * rf / (1 + rf)) * 40e-15 * 20e3
     assert loss_fb == pytest.approx(-20 * math.log10(1 - fraction))
 
 

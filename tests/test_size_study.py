@@ -90,11 +90,12 @@ def signoff_figures(bench):
 
 @pytest.mark.sizing
 def test_a_trial_agrees_with_signoff_at_tt(tmp_path):
-    # The schematic that make builds holds the sizes of sizes.toml, which the trial
-    # fills again; both must give the same figures in the phase low.
+    # The schematic that make builds holds the sizes of sizes.toml finger by finger, and
+    # the trial fills them again with merged fingers; both must give the same figures
+    # in the phase low.
     design = chopamp.Design(ROOT)
     built = (ROOT / "build" / "chopamp" / "chopamp.spice").read_text()
-    assert built == design.netlist(design.sizes), "build/chopamp/chopamp.spice is not the schematic of sizes.toml"
+    assert built == design.netlist(design.sizes, merge=False), "build/chopamp/chopamp.spice is not of sizes.toml"
     trial = chopamp.evaluate(design, 0, design.space.start(design.sizes), tmp_path, 2, typical(design))
     assert not trial.errors, trial.reason
     figures = trial.figures["tt"]

@@ -49,9 +49,11 @@ def lookup(sizes, key, where):
     return value
 
 
-def fill(text, sizes, name="chopamp.spice"):
+def fill(text, sizes, name="chopamp.spice", merge=False):
     # '$ repeat N' writes a device line N times in parallel, '$ series N' chains N two-terminal
-    # units between its first two nodes; names are suffixed _1, _2, ...
+    # units between its first two nodes; names are suffixed _1, _2, ... With merge, the N
+    # parallel fingers become one kit device with m=N, which has no mismatch of its own
+    # per finger and so serves nominal runs only.
     lines = []
     for number, line in enumerate(text.splitlines(), start=1):
         where = f"{name}:{number}"
@@ -74,6 +76,9 @@ def fill(text, sizes, name="chopamp.spice"):
             lines.append(line)
             continue
         head, first, second, *rest = line.split()
+        if merge and kind == "repeat":
+            lines.append(" ".join([f"{head}_1", first, second, *rest] + ([f"m={count}"] if count > 1 else [])))
+            continue
         for index in range(1, count + 1):
             if kind == "repeat":
                 nodes = [first, second]

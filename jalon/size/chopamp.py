@@ -63,9 +63,12 @@ class Design:
         if "* margins" not in self.bench.splitlines():
             raise SizingError("benches/size_trial.sp has no line '* margins'")
 
-    def netlist(self, sizes):
+    def netlist(self, sizes, merge=True):
+        # A trial's schematic holds each finger group as one kit device of m fingers, which
+        # loads in a third less time and gives the nominal operating point of the finger-by-
+        # finger schematic that make writes; the kit devices then report group totals.
         try:
-            return schematic.fill(self.template, sizes) + "\n" + self.clock
+            return schematic.fill(self.template, sizes, merge=merge) + "\n" + self.clock
         except schematic.SchematicError as error:
             raise SizingError(str(error)) from None
 
@@ -310,11 +313,9 @@ def offset_3sigma_mv(sizes, figures, models, matching):
     # pair A, pair B over k, folding sources and NMOS sinks, each pair's difference referred to pair A
     def pair_sigma(device, w, l, fingers):
         return math.sqrt(2) * matching[device] / math.sqrt(w * l * fingers)
+    # gm of each device group, as the merged trial schematic reports it
     fingers_a, fingers_b = get_size(sizes, "pair_a.fingers"), get_size(sizes, "pair_b.fingers")
-    gm_a = figures["gm_ma1"] * fingers_a
-    gm_b = figures["gm_mb1"] * fingers_b
-    gm_f = figures["gm_mfp"] * get_size(sizes, "fold.fingers")
-    gm_k = figures["gm_mkp"] * get_size(sizes, "sink.fingers")
+    gm_a, gm_b, gm_f, gm_k = (figures[name] for name in ("gm_ma1", "gm_mb1", "gm_mfp", "gm_mkp"))
     terms = [
         pair_sigma(models["ma1"], get_size(sizes, "pair_a.w"), get_size(sizes, "pair_a.l"), fingers_a),
         pair_sigma(models["mb1"], get_size(sizes, "pair_b.w"), get_size(sizes, "pair_b.l"), fingers_b) * gm_b / gm_a,
@@ -327,15 +328,15 @@ def offset_3sigma_mv(sizes, figures, models, matching):
 
 
 def switch_figures(sizes, figures, condition_temp):
-    # on-resistance of one switch of CH_in and CH_fb, and the gain loss 4 (Ron + Rsource) Cgate fch
-    fingers = get_size(sizes, "ch_in.fingers")
-    ron_in = 1 / (fingers * max(figures["gds_chin_s1"], figures["gds_chin_s3"]))
-    ron_fb = 1 / (fingers * max(figures["gds_chfb_s1"], figures["gds_chfb_s3"]))
+    # on-resistance of one switch of CH_in and CH_fb, and the gain loss 4 (Ron + Rsource) Cgate fch,
+    # from the group totals of gds and cgg that the merged trial schematic reports
+    ron_in = 1 / max(figures["gds_chin_s1"], figures["gds_chin_s3"])
+    ron_fb = 1 / max(figures["gds_chfb_s1"], figures["gds_chfb_s3"])
     junction = thermal_voltage(condition_temp) / JUNCTION_A
     rf = get_size(sizes, "divider.rf_units")
     divider = figures["r_unit_ohm"] * rf / (1 + rf)
-    gate_a = abs(figures["cgg_ma1"]) * get_size(sizes, "pair_a.fingers")
-    gate_b = abs(figures["cgg_mb1"]) * get_size(sizes, "pair_b.fingers")
+    gate_a = abs(figures["cgg_ma1"])
+    gate_b = abs(figures["cgg_mb1"])
     loss_in = loss_db(4 * (ron_in + junction) * gate_a * CHOP_HZ)
     loss_fb = loss_db(4 * (ron_fb + divider) * gate_b * CHOP_HZ)
     return ron_in, ron_fb, loss_in, loss_fb
