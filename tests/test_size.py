@@ -286,3 +286,5 @@ def test_a_failed_run_is_recorded_with_its_reason(tmp_path):
     assert not trial.feasible and not trial.constraints
     assert trial.reason.startswith("tt: ")
     assert math.isinf(trial.objective)
+    kept = tmp_path / "failed" / "trial_0000_tt"
+    assert (kept / "run.log").is_file() and str(kept) in trial.reason

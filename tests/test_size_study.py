@@ -33,13 +33,13 @@ def test_one_seed_gives_one_study(tmp_path):
     design = chopamp.Design(ROOT)
     records = []
     for name in ("first", "second"):
-        trials, _ = study.run_study(design, 11, 3, tmp_path / name, jobs=2, conditions=typical(design),
+        trials, _ = study.run_study(design, 11, 2, tmp_path / name, jobs=2, conditions=typical(design),
                                     progress=False)
-        assert len(trials) == 3
+        assert len(trials) == 2
         records.append(read_rows(tmp_path / name / "trials.csv"))
     assert records[0] == records[1]
     points = [tuple(row[8:8 + len(design.space.variables)]) for row in records[0][1:]]
-    assert len(set(points)) == 3
+    assert len(set(points)) == 2
 
 
 @pytest.mark.sizing

@@ -4,6 +4,7 @@
 
 import math
 import re
+import shutil
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -239,7 +240,7 @@ class Trial:
         return [item[4] for item in self.constraints]
 
 
-def simulate(design, sizes, folder, workers, conditions=None):
+def simulate(design, sizes, folder, workers, conditions=None, number=0):
     conditions = conditions or design.conditions
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -258,7 +259,13 @@ def simulate(design, sizes, folder, workers, conditions=None):
     figures, errors = {}, {}
     for condition, result in zip(conditions, results):
         if isinstance(result, Exception):
-            errors[condition.name] = str(result)
+            # the run folders serve the next trial, so a failed run's deck and log are kept apart
+            kept = folder / "failed" / f"trial_{number:04d}_{condition.name}"
+            kept.mkdir(parents=True, exist_ok=True)
+            for name in ("run.sp", "run.log"):
+                if (folder / condition.name / name).is_file():
+                    shutil.copy(folder / condition.name / name, kept / name)
+            errors[condition.name] = str(result).replace(str(folder / condition.name), str(kept))
         else:
             figures[condition.name] = condense(result, condition)
     return figures, errors
@@ -420,7 +427,7 @@ def evaluate(design, number, point, folder, workers, conditions=None):
         netlist = design.netlist(sizes)
         models = device_models(netlist)
         trial.area_um2 = estimate(sizes, design.space.area, models)
-        trial.figures, trial.errors = simulate(design, sizes, folder, workers, conditions)
+        trial.figures, trial.errors = simulate(design, sizes, folder, workers, conditions, number)
     except (SizingError, spice.SimulationError) as error:
         trial.errors = {"trial": str(error)}
         trial.reason = f"trial: {error}"
