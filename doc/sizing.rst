@@ -93,3 +93,68 @@ The switch criteria take the on-resistance as 1 / gds of the conducting switch g
 The area estimate adds the generators' footprints. A transistor row grows by one finger pitch a finger, so two drawn pairs of the same device, W and L give each row's fixed part and its area a finger. The divider is drawn as it is. The Miller capacitors are drawn as one common-centroid array of 2 x 4 units, the output quad as it is. CH_in and CH_fb need isolated bodies, which no generator draws yet, so each counts the plan's 1100 um2. The clock path counts 500 um2, what remains of the plan's 2700 um2 for choppers and clock after those two, and routing, rings and pins the plan's 10000 um2.
 
 The tests check each hand figure. ``tests/test_size.py`` holds sigma(k) at the plan's areas, the offset of pair A alone and with the folding sources added, the noise efficiency of an ideal bipolar transistor, which must be 1, the switch figures from given gds and cgg, a row estimate against a drawn pair, every limit with a value just past it, the least margin picked in both orders, the Pareto front with unequal points in both orders, and every bad input. ``tests/test_size_study.py`` runs two studies of two trials at tt with one seed and compares their records, a study of two trials at every condition through the command, a front of two points, and one trial at tt against ``signoff sim`` of the noise and loop benches on the schematic that ``make`` builds (section 9).
+
+6 The servo and the CMFB mended
+===============================
+
+The first schematic drove vcmo, the gate line of the output loads, straight from the drain of the servo PMOS xms1, whose gate sits on pair A's tail node sa at 0.2 to 0.4 V. Its drain could then sit no higher than about a threshold above its gate, while vcmo, one PMOS diode below vdd, rose to 0.79 V at ff_hot, so xms1 left saturation on fast devices when hot and the output common mode rose. The servo now folds both pair drains into NMOS diodes, xms4 and xms6, and returns xms1's current to vcmo through the NMOS mirror xms7 and the PMOS mirror xms8 and xms9, so that no servo drain follows vcmo. A standard-threshold servo pair was tried first and rejected, because its threshold of 1.1 V at ss and -40 degC left its tail under 30 mV of margin. The first-stage CMFB pairs xmc1 to xmc4 became standard-threshold devices, whose larger gate-source voltage moves their sources down and keeps xmc2 and xmc4 saturated, their drains sitting a PMOS diode below vdd.
+
+The table below gives the trial figures of the first schematic and of the mended one at the same sizes. The first comes from ``design/chopamp/study/trial_figures.py --revision a7b855f --drop ms7 ms9`` with the sizing code of commit aea0a72, which runs the first schematic finger by finger, and the second is trial 0 of the study of section 7, whose sizes are those of the first schematic. Margins are the least vds - vdsat over the listed devices, in mV, and cm is the static output common-mode error.
+
+========================  ====================  =====================  =====================  ======================
+condition                 first, cm (mV)        first, margin          mended, cm (mV)        mended, margin
+========================  ====================  =====================  =====================  ======================
+ff_hot                    77.8                  -151.6 (xms1)          1.2                    75.7 (xmkn)
+ff_cold_temp85_vdd1.98    49.2                  -113.7 (xms1)          0.1                    82.1 (xmnn)
+ss_hot                    9.4                   -18.2 (xmc2)           9.8                    68.0 (xmc2)
+ss_hot_rlow               8.4                   -94.7 (xmc2)           15.1                   -19.0 (xmc2)
+========================  ====================  =====================  =====================  ======================
+
+The mended topology holds the output common mode within 15.1 mV of the input at every condition, against 77.8 mV at ff_hot before. At the first sizes it still missed the DC loop gain, 47.9 dB at ss_hot and 40.1 dB at ss_hot_rlow, the margin of xmc2 at ss_hot_rlow and that of xmnn at hot_hv_ss by 0.1 mV, which the sizing study then took up. The DC loop gain is low there because the feedback divider loads the class-A second stage: its gain is close to gm2 times the divider's resistance, which falls with low res_high_po, while the bias current rises as T/R.
+
+7 Study at seed 7
+=================
+
+``jalon size chopamp --seed 7 --trials 200`` ran at commit 7f93d86 on this machine with 8 ngspice runs side by side. It took 4702 s (78.4 minutes, 23.5 s a trial) as a benchmark, not a timed test, and found 91 feasible trials, the first at trial 58. Of the 109 infeasible trials, 11 ended in a run that failed, each a loop that never crossed unity gain within the sweep, and 69 had their worst violation or their failed run at ss_hot_rlow. The best feasible trial is trial 118, with a worst noise of 33.22 nV/rtHz at ss_hot with the input common mode at 0.55 V. The next four feasible trials lie within 0.07 nV/rtHz of it.
+
+8 The chosen point
+==================
+
+Trial 118 is the chosen point, and ``design/chopamp/sizes.toml`` holds its sizes as the command wrote them. Against the first schematic it widens pair A and pair B to 7.8/1.4 um, lengthens the tail sinks to 3 um, narrows and shortens the folding sources to 1.5/6 um, halves the NMOS sink fingers to 2 at 18 um, widens the CMFB pairs to 3.5/0.5 um with 6 tail fingers, doubles the divider's unit resistance with units of 1 x 40 um, gives the second-stage loads 2/4 um, sets the Miller capacitors to 18.8 um squares, and raises the bias resistor to 15 units, which lowers the bias current. k stays 2.
+
+The margins of the chosen point and of the first schematic, from trial 118 of the study and from the first-schematic run of section 6, are as follows.
+
+==============================  ==========================  ==========================
+figure                          first schematic             chosen point
+==============================  ==========================  ==========================
+worst noise                     31.06 nV/rtHz               33.22 nV/rtHz
+noise efficiency factor         10.74                       10.72
+least phase margin              78.3 deg (ss_hot_rlow)      75.4 deg (ss_hot_rlow)
+least common-mode phase margin  64.0 deg (ss_hot_rlow)      71.0 deg (ff_hot)
+least DC loop gain              41.0 dB (ss_hot_rlow)       50.7 dB (ss_hot_rlow)
+least saturation margin         -151.6 mV (xms1, ff_hot)    56.5 mV (xmkn, ff_cold)
+worst output common-mode error  77.8 mV (ff_hot)            16.9 mV (ss, -40 degC, 0.85 V)
+static current at the hot case  51.70 uA                    44.09 uA
+sigma(k)                        0.722 %                     0.589 %
+first-stage offset, 3 sigma     2.76 mV                     2.38 mV
+area estimate                   not formed                  32850 um2
+==============================  ==========================  ==========================
+
+The hot case is ff, 85 degC, 1.98 V with low resistance, the condition of current_hot. The area of the first schematic is not formed, because its servo lacks the parts that the estimate counts. The chosen point keeps 1.78 nV/rtHz, 5 %, of the noise row, and 0.7 dB of the DC loop gain.
+
+9 Checks against signoff
+========================
+
+``tests/test_size_study.py`` runs one trial at tt on the sizes of ``sizes.toml`` and ``signoff sim`` of the noise and loop benches at tt on the schematic that ``make`` builds, finger by finger. It holds the noise within 0.2 %, both phase margins within 0.2 deg, the loop gain at 100 Hz within 0.1 dB, the unity-gain frequency within 1 % and the static current within 0.1 %.
+
+The sign-off of the chosen point is the ``.ci/run`` of a fresh clone of commit fca3636 (section 10). Its figures at the four corners are as follows.
+
+«SIGNOFF»
+
+10 Open points
+==============
+
+* The trial runs the phase low alone. Both phases agree to the printed digits in the loop bench at tt, and the sign-off benches judge both.
+* cm_edges, tt at 0.55 and 0.85 V, is not a condition of the space, so R29 stays open (``jalon:study-crossings``).
+* No front of NSGA-II was run beyond the two points of its test, for lack of time in this work.
+* A trial whose loop never crosses unity gain fails as a run, and so gives the sampler no figures to learn from.
