@@ -63,13 +63,11 @@ xmkn kn vbn vss vss sky130_fd_pr__nfet_01v8 W={sink.w} L={sink.l} $ repeat {sink
 * first-stage CMFB
 * ------------------------------------------------------------------------------
 
-* o1p and o1n against vref, the reference side feeding the diode of the folding sources.
-* The pairs are standard-threshold devices: their larger gate-source voltage keeps
-* xmc2 and xmc4, whose drains sit a PMOS diode below vdd, saturated at ss and 85 degC.
-xmc1 vdd   o1p  sc1 vss sky130_fd_pr__nfet_01v8 W={cmfb.w} L={cmfb.l} $ repeat {cmfb.fingers}
-xmc2 vcmfb vref sc1 vss sky130_fd_pr__nfet_01v8 W={cmfb.w} L={cmfb.l} $ repeat {cmfb.fingers}
-xmc3 vdd   o1n  sc2 vss sky130_fd_pr__nfet_01v8 W={cmfb.w} L={cmfb.l} $ repeat {cmfb.fingers}
-xmc4 vcmfb vref sc2 vss sky130_fd_pr__nfet_01v8 W={cmfb.w} L={cmfb.l} $ repeat {cmfb.fingers}
+* o1p and o1n against vref, the reference side feeding the diode of the folding sources
+xmc1 vdd o1p sc1 vss sky130_fd_pr__nfet_01v8_lvt W={cmfb.w} L={cmfb.l} $ repeat {cmfb.fingers}
+xmc2 vcmfb vref sc1 vss sky130_fd_pr__nfet_01v8_lvt W={cmfb.w} L={cmfb.l} $ repeat {cmfb.fingers}
+xmc3 vdd o1n sc2 vss sky130_fd_pr__nfet_01v8_lvt W={cmfb.w} L={cmfb.l} $ repeat {cmfb.fingers}
+xmc4 vcmfb vref sc2 vss sky130_fd_pr__nfet_01v8_lvt W={cmfb.w} L={cmfb.l} $ repeat {cmfb.fingers}
 xmc5 sc1 vbt vss vss sky130_fd_pr__nfet_01v8 W={tail.w} L={tail.l} $ repeat {cmfb.tail_fingers}
 xmc6 sc2 vbt vss vss sky130_fd_pr__nfet_01v8 W={tail.w} L={tail.l} $ repeat {cmfb.tail_fingers}
 xmcd vcmfb vcmfb vdd vdd sky130_fd_pr__pfet_01v8 W={fold.w} L={fold.l} $ repeat {cmfb.diode_fingers}
@@ -99,19 +97,11 @@ xccn outp g2n sky130_fd_pr__cap_mim_m3_1 W={miller.w} L={miller.l}
 xmsd vcmo vcmo vdd vdd sky130_fd_pr__pfet_01v8 W={stage2.pw} L={stage2.pl} $ repeat {servo.diode_fingers}
 xmsp vcmo g2p vss vss sky130_fd_pr__nfet_01v8 W={stage2.nw} L={stage2.nl} $ repeat {servo.sink_fingers}
 xmsn vcmo g2n vss vss sky130_fd_pr__nfet_01v8 W={stage2.nw} L={stage2.nl} $ repeat {servo.sink_fingers}
-
-* Both pair drains fold into NMOS diodes, and ms1's current reaches vcmo through
-* an NMOS and a PMOS mirror. Driving vcmo straight from ms1 put its drain within
-* a threshold of its gate at sa, and it left saturation on fast devices when hot.
-xms1 sq   sa  ss   vdd sky130_fd_pr__pfet_01v8_lvt W={servo.w}  L={servo.l}  $ repeat {servo.fingers}
-xms2 sd   sb  ss   vdd sky130_fd_pr__pfet_01v8_lvt W={servo.w}  L={servo.l}  $ repeat {servo.fingers}
-xms3 vcmo sd  vss  vss sky130_fd_pr__nfet_01v8     W={servo.nw} L={servo.nl} $ repeat {servo.nfingers}
-xms4 sd   sd  vss  vss sky130_fd_pr__nfet_01v8     W={servo.nw} L={servo.nl} $ repeat {servo.nfingers}
-xms6 sq   sq  vss  vss sky130_fd_pr__nfet_01v8     W={servo.nw} L={servo.nl} $ repeat {servo.nfingers}
-xms7 sm   sq  vss  vss sky130_fd_pr__nfet_01v8     W={servo.nw} L={servo.nl} $ repeat {servo.nfingers}
-xms8 sm   sm  vdd  vdd sky130_fd_pr__pfet_01v8     W={servo.pw} L={servo.pl} $ repeat {servo.pfingers}
-xms9 vcmo sm  vdd  vdd sky130_fd_pr__pfet_01v8     W={servo.pw} L={servo.pl} $ repeat {servo.pfingers}
-xms5 ss   vbp vdd  vdd sky130_fd_pr__pfet_01v8     W={bias.pw}  L={bias.pl}  $ repeat {servo.tail_fingers}
+xms1 vcmo sa ss vdd sky130_fd_pr__pfet_01v8_lvt W={servo.w} L={servo.l} $ repeat {servo.fingers}
+xms2 sd   sb ss vdd sky130_fd_pr__pfet_01v8_lvt W={servo.w} L={servo.l} $ repeat {servo.fingers}
+xms3 vcmo sd vss vss sky130_fd_pr__nfet_01v8 W={servo.nw} L={servo.nl} $ repeat {servo.nfingers}
+xms4 sd   sd vss vss sky130_fd_pr__nfet_01v8 W={servo.nw} L={servo.nl} $ repeat {servo.nfingers}
+xms5 ss vbp vdd vdd sky130_fd_pr__pfet_01v8 W={bias.pw} L={bias.pl} $ repeat {servo.tail_fingers}
 
 * ------------------------------------------------------------------------------
 * feedback divider

@@ -85,8 +85,7 @@ def parts(sizes, models):
         ("second stage P",     models["l2p"],         size("stage2.pw"), size("stage2.pl"),
          2 * size("stage2.pfingers") + size("servo.diode_fingers")),
         ("servo pair",         models["ms1"],         size("servo.w"),   size("servo.l"),   2 * size("servo.fingers")),
-        ("servo NMOS mirrors", models["ms3"],         size("servo.nw"),  size("servo.nl"),  4 * size("servo.nfingers")),
-        ("servo PMOS mirror",  models["ms9"],         size("servo.pw"),  size("servo.pl"),  2 * size("servo.pfingers")),
+        ("servo NMOS mirrors", models["ms3"],         size("servo.nw"),  size("servo.nl"),  2 * size("servo.nfingers")),
         ("bias NMOS",          models["mbk"],         size("bias.nw"),   size("bias.nl"),
          2 + size("bias.ratio") + size("startup.sense")),
         ("bias PMOS",          models["mp0"],         size("bias.pw"),   size("bias.pl"),
@@ -94,6 +93,10 @@ def parts(sizes, models):
         ("start-up PMOS",      models["mu1"],         size("startup.pw"), size("startup.pl"), 1),
         ("start-up NMOS",      models["mu3"],         size("startup.kw"), size("startup.kl"), 1),
     ]
+    # the servo folded through two mirrors, which a study tried, adds them
+    if "ms9" in models:
+        rows.append(("servo mirrors", models["ms9"], size("servo.pw"), size("servo.pl"), 2 * size("servo.pfingers")))
+        rows.append(("servo NMOS folds", models["ms7"], size("servo.nw"), size("servo.nl"), 2 * size("servo.nfingers")))
     return rows
 
 
