@@ -11,8 +11,6 @@ Chopped gain, offset and supply current
 
 This sheet gives the figures of the two chopped testbenches of chopamp on the schematic: the gain at a 22 uV and a 1 mV step, the supply current, and the residual offset over 40 mismatch samples at each of the four corners tt, ss_hot, ff_cold and ff_hot. It also gives the checks of those figures, the study of the settling before each window, the choice of solver, the runs at other clk duties, and the two faults that the benches guard, switch_4x and unit_dropped. The block layout is not drawn, so no figure here is after extraction.
 
-Every run in this sheet was made on the first schematic, before the servo and the CMFB were changed and the sizes of the seed 7 study were taken (the sizing datasheet). The sign-off figures of the present schematic are in section 9 of the sizing datasheet.
-
 2 Testbenches
 =============
 

@@ -161,7 +161,7 @@ The rows follow the review's order of severity.
      - Sizing had no constraint on the tail-ratio spread, so it could pick small sinks.
      - minor
      - sigma(k) under 1 % is a sizing constraint.
-     - the sigma(k) constraint of ``jalon size chopamp`` and its hand check at the plan's sink areas in ``tests/test_size.py``; the chosen sizes give 0.589 % (the sizing datasheet, section 8)
+     - the sigma(k) constraint of ``jalon size chopamp`` and its hand check at the plan's sink areas in ``tests/test_size.py``; the first sizes, which the design keeps, give 0.722 % (the sizing datasheet, section 8)
    * - R28
      - The tail sinks with dummies and ring take about 2300 um2, not 1500.
      - minor
@@ -176,12 +176,12 @@ The rows follow the review's order of severity.
      - At ff, 85 degC and 1.98 V the PMOS of the output common-mode servo sits 114 mV into triode with low resistance and 152 mV with high resistance, and the output common mode rises well above the input. No CI corner held this case, so the start-up common-mode row never saw it.
      - serious
      - The locked row startup_cm_hot holds the case with low resistance and the fourth corner ff_hot with high resistance, and sizing keeps the servo's saturation margin at both.
-     - the servo folded through two mirrors and the saturation margin held by sizing at both cases (the sizing datasheet, sections 6 and 8); the startup_cm and startup_cm_hot rows in the sign-off run of commit fca3636 give «R30». Both rows stay open for the block layout (``chopamp:spec:startup_cm_hot``, ``chopamp:spec:startup_cm``).
+     - open (``chopamp:spec:startup_cm_hot``, ``chopamp:spec:startup_cm``, ``jalon:size-optuna``). The sizing holds the servo's saturation margin at both cases, and a servo folded through two mirrors held the static output common mode within 15.1 mV of the input at every sizing condition, but the seed 7 point with that servo missed the chopped gain at ss_hot, so the design keeps the first servo (the sizing datasheet, sections 6 and 8). In the sign-off run of the schematic at commit 5dd60eb the startup bench puts the output common mode 49.290 mV from the input at the startup_cm_hot point, inside the specification's 50 mV by 0.7 mV, and 77.903 mV from it at ff_hot, which misses.
    * - R31
      - At ss, 85 degC and 1.62 V with res and cap low the NMOS cascodes have no saturation margin left and the DC loop gain is 41.1 dB. At ss_hot the reference devices of the first-stage CMFB sit 18 mV into triode.
      - serious
      - Sizing holds a saturation margin of 50 mV and a DC loop gain of at least 50 dB at the corners and at these crossings.
-     - the DC loop gain at 1 Hz and the saturation margins are constraints of ``jalon size chopamp`` at the four corners, at ss_hot_rlow and at hot_hv_ss. The chosen sizes, trial 118 of the study at seed 7, give 50.7 dB and 71.3 mV at ss_hot_rlow and at least 56.5 mV and 50.7 dB at every condition (the sizing datasheet, section 8). The other crossings of the plan stay open (``jalon:study-crossings``).
+     - open (``jalon:size-optuna``, ``jalon:study-crossings``). The DC loop gain at 1 Hz and the saturation margins are constraints of ``jalon size chopamp`` at the four corners, at ss_hot_rlow and at hot_hv_ss, and trial 118 of the study at seed 7 met them, but it missed the chopped gain at ss_hot, so the design keeps the first sizes, which give 40.1 dB and -94.7 mV (xmc2) at ss_hot_rlow (the sizing datasheet, sections 6 and 8). The loop bench of the sign-off run of the schematic at commit 5dd60eb prints the loop gain at 100 Hz as 48.074 dB at ss_hot.
    * - R32
      - A quad with one via of a crossing route removed, or with one switch deleted, is judged clean, and so is a crossing with one segment longer and another shorter by the same amount.
      - serious
@@ -231,7 +231,7 @@ The rows follow the review's order of severity.
      - Whole-period averaging does not remove all of the offset ripple. A first-stage offset of +4.5 mV gives 40.12 dB and -4.4 uV of residual offset, the same three periods later, where the gain budget allowed 0.5 % and the offset budget 1 to 3 uV.
      - serious
      - The gain and offset budgets carry 1.5 % and 4.5 uV for a first-stage offset of 4.5 mV, and sizing holds that offset under 4.5 mV at 3 sigma.
-     - the offset and gain_mismatch rows on the schematic, within their limits with the first stage's own offset (the chopped rows datasheet, section 3), and the first-stage offset under 4.5 mV at 3 sigma as a constraint of ``jalon size chopamp``, 2.38 mV at the chosen sizes (the sizing datasheet, section 8)
+     - the offset and gain_mismatch rows on the schematic, within their limits with the first stage's own offset (the chopped rows datasheet, section 3), and the first-stage offset under 4.5 mV at 3 sigma as a constraint of ``jalon size chopamp``, 2.76 mV at the first sizes, which the design keeps (the sizing datasheet, section 8)
    * - R42
      - R38 had the window rule backwards. ngspice's ``meas avg`` takes only the time points inside its window, with no interpolation at its ends, and a pulse corner is a time point only to within floating-point residue, so a window placed on clk corners is not safe. A +-1 V, 20 kHz square wave averaged over one period reads -6.9 mV over 225 to 275 us and -3.6 uV over 175 to 225 us, with both windows on pulse corners. The settling study of the chopped rows datasheet had read its window from 225 to 275 us 3.5 uV high, with no explanation.
      - serious

@@ -2,14 +2,14 @@
 .. sizing.rst    corner-constrained sizing of chopamp and its result
 .. ==============================================================================
 
-=======================
+=================
 Sizing of chopamp
-=======================
+=================
 
 1 Scope
 =======
 
-This sheet describes ``jalon size chopamp``, the corner-constrained sizing of the chopamp schematic, the change of topology that mended what the first schematic lost at the crossings, the study at seed 7 with 200 trials, and the sizes chosen from it. The block layout is not drawn, so no figure here is after extraction.
+This sheet describes ``jalon size chopamp``, the corner-constrained sizing of the chopamp schematic, a change of topology tried for what the first schematic lost at the crossings, the study at seed 7 with 200 trials on that topology, and why the design keeps the first schematic and its sizes for now. The block layout is not drawn, so no figure here is after extraction.
 
 2 Command
 =========
@@ -94,10 +94,10 @@ The area estimate adds the generators' footprints. A transistor row grows by one
 
 The tests check each hand figure. ``tests/test_size.py`` holds sigma(k) at the plan's areas, the offset of pair A alone and with the folding sources added, the noise efficiency of an ideal bipolar transistor, which must be 1, the switch figures from given gds and cgg, a row estimate against a drawn pair, every limit with a value just past it, the least margin picked in both orders, the Pareto front with unequal points in both orders, and every bad input. ``tests/test_size_study.py`` runs two studies of two trials at tt with one seed and compares their records, a study of two trials at every condition through the command, a front of two points, and one trial at tt against ``signoff sim`` of the noise and loop benches on the schematic that ``make`` builds (section 9).
 
-6 The servo and the CMFB mended
-===============================
+6 The servo and the CMFB, as tried
+==================================
 
-The first schematic drove vcmo, the gate line of the output loads, straight from the drain of the servo PMOS xms1, whose gate sits on pair A's tail node sa at 0.2 to 0.4 V. Its drain could then sit no higher than about a threshold above its gate, while vcmo, one PMOS diode below vdd, rose to 0.79 V at ff_hot, so xms1 left saturation on fast devices when hot and the output common mode rose. The servo now folds both pair drains into NMOS diodes, xms4 and xms6, and returns xms1's current to vcmo through the NMOS mirror xms7 and the PMOS mirror xms8 and xms9, so that no servo drain follows vcmo. A standard-threshold servo pair was tried first and rejected, because its threshold of 1.1 V at ss and -40 degC left its tail under 30 mV of margin. The first-stage CMFB pairs xmc1 to xmc4 became standard-threshold devices, whose larger gate-source voltage moves their sources down and keeps xmc2 and xmc4 saturated, their drains sitting a PMOS diode below vdd.
+The first schematic drove vcmo, the gate line of the output loads, straight from the drain of the servo PMOS xms1, whose gate sits on pair A's tail node sa at 0.2 to 0.4 V. Its drain could then sit no higher than about a threshold above its gate, while vcmo, one PMOS diode below vdd, rose to 0.79 V at ff_hot, so xms1 left saturation on fast devices when hot and the output common mode rose. The tried servo folds both pair drains into NMOS diodes, xms4 and xms6, and returns xms1's current to vcmo through the NMOS mirror xms7 and the PMOS mirror xms8 and xms9, so that no servo drain follows vcmo. A standard-threshold servo pair was tried first and rejected, because its threshold of 1.1 V at ss and -40 degC left its tail under 30 mV of margin. The tried first-stage CMFB pairs xmc1 to xmc4 are standard-threshold devices, whose larger gate-source voltage moves their sources down and keeps xmc2 and xmc4 saturated, their drains sitting a PMOS diode below vdd.
 
 The table below gives the trial figures of the first schematic and of the mended one at the same sizes. The first comes from ``design/chopamp/study/trial_figures.py --revision a7b855f --drop ms7 ms9`` with the sizing code of commit aea0a72, which runs the first schematic finger by finger, and the second is trial 0 of the study of section 7, whose sizes are those of the first schematic. Margins are the least vds - vdsat over the listed devices, in mV, and cm is the static output common-mode error.
 
@@ -110,22 +110,20 @@ ss_hot                    9.4                   -18.2 (xmc2)           9.8      
 ss_hot_rlow               8.4                   -94.7 (xmc2)           15.1                   -19.0 (xmc2)
 ========================  ====================  =====================  =====================  ======================
 
-The mended topology holds the output common mode within 15.1 mV of the input at every condition, against 77.8 mV at ff_hot before. At the first sizes it still missed the DC loop gain, 47.9 dB at ss_hot and 40.1 dB at ss_hot_rlow, the margin of xmc2 at ss_hot_rlow and that of xmnn at hot_hv_ss by 0.1 mV, which the sizing study then took up. The DC loop gain is low there because the feedback divider loads the class-A second stage: its gain is close to gm2 times the divider's resistance, which falls with low res_high_po, while the bias current rises as T/R.
+The mended topology holds the output common mode within 15.1 mV of the input at every condition, against 77.8 mV at ff_hot before. At the first sizes it still missed the DC loop gain, 47.9 dB at ss_hot and 40.1 dB at ss_hot_rlow, the margin of xmc2 at ss_hot_rlow and that of xmnn at hot_hv_ss by 0.1 mV, which the sizing study then took up. The tried template is ``design/chopamp/chopamp.spice`` at commit 7f93d86, the commit of the study, and the design template is again that of the first schematic (section 8). The DC loop gain is low there because the feedback divider loads the class-A second stage: its gain is close to gm2 times the divider's resistance, which falls with low res_high_po, while the bias current rises as T/R.
 
 7 Study at seed 7
 =================
 
 ``jalon size chopamp --seed 7 --trials 200`` ran at commit 7f93d86 on this machine with 8 ngspice runs side by side. It took 4702 s (78.4 minutes, 23.5 s a trial) as a benchmark, not a timed test, and found 91 feasible trials, the first at trial 58. Of the 109 infeasible trials, 11 ended in a run that failed, each a loop that never crossed unity gain within the sweep, and 69 had their worst violation or their failed run at ss_hot_rlow. The best feasible trial is trial 118, with a worst noise of 33.22 nV/rtHz at ss_hot with the input common mode at 0.55 V. The next four feasible trials lie within 0.07 nV/rtHz of it.
 
-8 The chosen point
-==================
+8 The chosen point and its sign-off
+===================================
 
-Trial 118 is the chosen point, and ``design/chopamp/sizes.toml`` holds its sizes as the command wrote them. Against the first schematic it widens pair A and pair B to 7.8/1.4 um, lengthens the tail sinks to 3 um, narrows and shortens the folding sources to 1.5/6 um, halves the NMOS sink fingers to 2 at 18 um, widens the CMFB pairs to 3.5/0.5 um with 6 tail fingers, doubles the divider's unit resistance with units of 1 x 40 um, gives the second-stage loads 2/4 um, sets the Miller capacitors to 18.8 um squares, and raises the bias resistor to 15 units, which lowers the bias current. k stays 2.
-
-The margins of the chosen point and of the first schematic, from trial 118 of the study and from the first-schematic run of section 6, are as follows.
+Trial 118 was chosen first, and commit fca3636 wrote its sizes to ``design/chopamp/sizes.toml`` with the tried topology. Against the first schematic it widens pair A and pair B to 7.8/1.4 um, lengthens the tail sinks to 3 um, narrows and shortens the folding sources to 1.5/6 um, halves the NMOS sink fingers to 2 at 18 um, widens the CMFB pairs to 3.5/0.5 um with 6 tail fingers, doubles the divider's unit resistance with units of 1 x 40 um, gives the second-stage loads 2/4 um, sets the Miller capacitors to 18.8 um squares and raises the bias resistor to 15 units. Its static margins, from trial 118 of the study, and those of the first schematic, from the first-schematic run of section 6, are as follows.
 
 ==============================  ==========================  ==========================
-figure                          first schematic             chosen point
+figure                          first schematic             trial 118
 ==============================  ==========================  ==========================
 worst noise                     31.06 nV/rtHz               33.22 nV/rtHz
 noise efficiency factor         10.74                       10.72
@@ -140,21 +138,31 @@ first-stage offset, 3 sigma     2.76 mV                     2.38 mV
 area estimate                   not formed                  32850 um2
 ==============================  ==========================  ==========================
 
-The hot case is ff, 85 degC, 1.98 V with low resistance, the condition of current_hot. The area of the first schematic is not formed, because its servo lacks the parts that the estimate counts. The chosen point keeps 1.78 nV/rtHz, 5 %, of the noise row, and 0.7 dB of the DC loop gain.
+The hot case is ff, 85 degC, 1.98 V with low resistance, the condition of current_hot. The area of the first schematic is not formed, because its servo lacks parts that the estimate of the tried topology counts.
+
+The sign-off of commit fca3636, ``.ci/run`` on a fresh clone on six of the eight cores, passed its tests and the primitives' sign-off, and its chop bench then read the gains below. It was stopped there, because its startup runs had each taken over 8 minutes of one core, where those of the first schematic take about 78 s, so the run could not end within the CI budget.
+
+=======  ========  ==========  =========  ==========
+corner   gain_db   gain22_db   step22_mv  idd_ua
+=======  ========  ==========  =========  ==========
+tt       40.003    40.002      2.200      32.12
+ss_hot   35.005    35.108      1.253      35.33
+ff_cold  40.002    not read    not read   31.49
+ff_hot   39.985    not read    not read   33.57
+=======  ========  ==========  =========  ==========
+
+At ss_hot the chopped gain misses the specification's 39.5 dB by 4.5 dB, and the supply current stands 3.4 uA above the static 31.9 uA of the trial, which points to a dynamic fault of the chopped loop that the static trial cannot see. The same chop and startup benches on the tried topology at the first sizes also ran well past the first schematic's times before they were stopped, unread. The design therefore keeps the first schematic's template and sizes, and ``jalon:size-optuna`` stays on the pending list until the chopped figures, or a static figure that predicts them, join the constraints.
 
 9 Checks against signoff
 ========================
 
 ``tests/test_size_study.py`` runs one trial at tt on the sizes of ``sizes.toml`` and ``signoff sim`` of the noise and loop benches at tt on the schematic that ``make`` builds, finger by finger. It holds the noise within 0.2 %, both phase margins within 0.2 deg, the loop gain at 100 Hz within 0.1 dB, the unity-gain frequency within 1 % and the static current within 0.1 %.
 
-The sign-off of the chosen point is the ``.ci/run`` of a fresh clone of commit fca3636 (section 10). Its figures at the four corners are as follows.
-
-«SIGNOFF»
-
 10 Open points
 ==============
 
 * The trial runs the phase low alone. Both phases agree to the printed digits in the loop bench at tt, and the sign-off benches judge both.
 * cm_edges, tt at 0.55 and 0.85 V, is not a condition of the space, so R29 stays open (``jalon:study-crossings``).
-* No front of NSGA-II was run beyond the two points of its test, for lack of time in this work.
+* No front of NSGA-II was run beyond the two points of its test.
+* The chopped gain, offset and start-up figures are not constraints of a trial, and the study's best point failed the chopped gain at ss_hot.
 * A trial whose loop never crosses unity gain fails as a run, and so gives the sampler no figures to learn from.
