@@ -7,7 +7,9 @@
 * The sizing runner supplies the models, .temp, the parameters vdd, vcm, unit_w
 * and unit_l, and the switches do_noise and do_loop, and puts the saturation
 * margin lines of the listed devices in place of the line '* margins'. A negative
-* vcm takes the junction common mode. The trial runs in the phase low alone.
+* vcm takes the junction common mode. The trial runs in the phase low alone. The
+* trial schematic carries a probe pair, vcmfb_probe and icmfb_probe, between vcmfb
+* and the folding-source gates, which the signed-off schematic does not.
 .param phase_high = 0
 
 * supply and clock held low
@@ -112,6 +114,32 @@ if do_loop > 0
   meas ac phase_cm find phs when mag = 1 fall = 1
   let pm_cm_deg = 180 + phase_cm
   echo "pm_cm_deg = $&pm_cm_deg"
+
+  * first-stage common-mode loop, broken between vcmfb and the folding-source gates
+  alter ipp acmag = 0
+  alter v.xdut.vcmfb_probe acmag = 1
+  ac dec 20 1 100meg
+  let afb = v(xdut.vcmfb)
+  let bfb = i(v.xdut.vcmfb_probe)
+  set second = $curplot
+  alter v.xdut.vcmfb_probe acmag = 0
+  alter i.xdut.icmfb_probe acmag = 1
+  ac dec 20 1 100meg
+  let a = {$second}.afb
+  let b = {$second}.bfb
+  let c = v(xdut.vcmfb)
+  let d = i(v.xdut.vcmfb_probe)
+  let rr = (2 * (b * c - a * d) + a - d + 1) / (2 * (a * d - b * c) - a + d)
+  let mag = abs(rr)
+  let phs = 180 / pi * cph(rr)
+  meas ac ugf_cmfb_hz when mag = 1 fall = 1
+  meas ac phase_cmfb find phs when mag = 1 fall = 1
+  let pm_cmfb_deg = 180 + phase_cmfb
+  let loop_cmfb_db = db(mag[0])
+  let ugf_cmfb_khz = ugf_cmfb_hz / 1e3
+  echo "pm_cmfb_deg = $&pm_cmfb_deg"
+  echo "ugf_cmfb_khz = $&ugf_cmfb_khz"
+  echo "loop_cmfb_db = $&loop_cmfb_db"
 end
 .endc
 .end

@@ -71,6 +71,7 @@ def test_a_tie_off_the_whole_numbers_is_refused():
     ("space_bad_variable.toml",  "low, high and step"),
     ("space_bad_tie.toml",       "more than sizes"),
     ("space_garbled.toml",       "unreadable"),
+    ("space_no_cmfb_limit.toml", "no limit cmfb_phase_margin_deg"),
 ])
 def test_a_bad_space_is_an_error(case, message):
     with pytest.raises(SizingError, match=message):
@@ -226,6 +227,45 @@ def test_condition_parameters_follow_the_deck_own():
     assert lines.index(".param vcm = 0.55") < lines.index(".control")
     assert ".csparam do_noise = 1" in lines and ".csparam do_loop = 0" in lines
     assert "* lines" in lines and "* margins" not in lines
+
+
+# ------------------------------------------------------------------------------
+# first-stage common-mode loop
+# ------------------------------------------------------------------------------
+
+def test_the_cmfb_break_moves_only_the_folding_gates():
+    design = chopamp.Design(ROOT)
+    netlist = design.netlist(design.sizes)
+    broken = chopamp.break_cmfb(netlist)
+    folds = [line.split() for line in broken.splitlines() if line.startswith(("xmfp_", "xmfn_"))]
+    assert folds and all(fields[2] == "vcmfb_fold" for fields in folds)
+    diode = next(line.split() for line in broken.splitlines() if line.startswith("xmcd_"))
+    assert diode[1:3] == ["vcmfb", "vcmfb"]
+    body = broken[:broken.index(".ends chopamp")]
+    assert "vcmfb_probe vcmfb_fold vcmfb dc 0 ac 0" in body and "icmfb_probe 0 vcmfb_fold dc 0 ac 0" in body
+
+
+def test_a_schematic_without_folding_sources_cannot_be_broken():
+    design = chopamp.Design(ROOT)
+    netlist = design.netlist(design.sizes).replace("vcmfb vdd vdd", "vbp vdd vdd")
+    with pytest.raises(SizingError, match="no folding sources"):
+        chopamp.break_cmfb(netlist)
+
+
+def judged(pm_cmfb):
+    design = chopamp.Design(ROOT)
+    figures = {"idd_ua": 30.0, "cm_error_mv": 1.0, "r_unit_ohm": 5e3, "temp": 27, "sat_min_mv": 80.0,
+               "gm_ma1": 1e-4, "gm_mb1": 5e-5, "gm_mfp": 1e-5, "gm_mkp": 1e-5, "cgg_ma1": 1e-13, "cgg_mb1": 5e-14,
+               "gds_chin_s1": 1e-2, "gds_chin_s3": 1e-9, "gds_chfb_s1": 1e-2, "gds_chfb_s3": 1e-9,
+               "pm_cmfb_deg": pm_cmfb}
+    trial = chopamp.Trial(0, design.sizes, {}, figures={"tt": figures}, area_um2=30000.0)
+    models = chopamp.device_models(design.netlist(design.sizes))
+    return {item[0]: item[4] for item in chopamp.judge(design, trial, models)}
+
+
+@pytest.mark.parametrize("pm_cmfb, failed", [(30.0, False), (29.9, True)])
+def test_the_cmfb_margin_just_past_its_limit_fails(pm_cmfb, failed):
+    assert (judged(pm_cmfb)["tt.pm_cmfb_deg"] > 0) is failed
 
 
 # ------------------------------------------------------------------------------

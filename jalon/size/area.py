@@ -65,6 +65,12 @@ def drawn(kind, *arguments):
 
 def parts(sizes, models):
     size = lambda name: get_size(sizes, name)
+
+    # servo variants
+    folded = "ms9" in models
+    nmos = sum(name in models for name in ("ms3", "ms4", "ms6")) if not folded else 2
+    source = size("servo.source_fingers") if "ms8" in models and not folded else 0
+
     rows = [
         # part                 device                 w                  l                  active fingers
         ("pair A",             models["ma1"],         size("pair_a.w"),  size("pair_a.l"),  2 * size("pair_a.fingers")),
@@ -85,11 +91,11 @@ def parts(sizes, models):
         ("second stage P",     models["l2p"],         size("stage2.pw"), size("stage2.pl"),
          2 * size("stage2.pfingers") + size("servo.diode_fingers")),
         ("servo pair",         models["ms1"],         size("servo.w"),   size("servo.l"),   2 * size("servo.fingers")),
-        ("servo NMOS mirrors", models["ms3"],         size("servo.nw"),  size("servo.nl"),  2 * size("servo.nfingers")),
+        ("servo NMOS mirrors", models["ms3"],         size("servo.nw"),  size("servo.nl"),  nmos * size("servo.nfingers")),
         ("bias NMOS",          models["mbk"],         size("bias.nw"),   size("bias.nl"),
          2 + size("bias.ratio") + size("startup.sense")),
         ("bias PMOS",          models["mp0"],         size("bias.pw"),   size("bias.pl"),
-         4 + size("bias.tail_branch") + size("ncas.ref_branch") + size("servo.tail_fingers")),
+         4 + size("bias.tail_branch") + size("ncas.ref_branch") + size("servo.tail_fingers") + source),
         ("start-up PMOS",      models["mu1"],         size("startup.pw"), size("startup.pl"), 1),
         ("start-up NMOS",      models["mu3"],         size("startup.kw"), size("startup.kl"), 1),
     ]

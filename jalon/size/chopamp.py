@@ -36,7 +36,7 @@ ROWS = {
 ANALYSES = {"vn_20k_nv": "noise", "pm_deg": "loop", "pm_cm_deg": "loop", "cm_error_mv": None, "idd_ua": None,
             "area_um2": None}
 PRINTED  = {None: ("idd_ua", "out_cm_error_mv", "r_unit_ohm"), "noise": ("gain_db", "vn_20k_nv"),
-            "loop": ("pm_deg", "pm_cm_deg", "loop_gain_db")}
+            "loop": ("pm_deg", "pm_cm_deg", "loop_gain_db", "pm_cmfb_deg")}
 
 
 # ==============================================================================
@@ -156,6 +156,25 @@ def read_matching(kit):
 # decks
 # ==============================================================================
 
+def break_cmfb(netlist):
+    # The first-stage common-mode loop has no node of its own to probe, so the trial
+    # moves the folding-source gates onto vcmfb_fold and joins it to vcmfb through a
+    # Tian probe pair. Its diode xmcd stays on vcmfb, on the driving side.
+    lines = netlist.splitlines()
+    moved = 0
+    for index, line in enumerate(lines):
+        fields = line.split()
+        if len(fields) > 2 and re.fullmatch(r"xmf[pn]_\d+", fields[0]) and fields[2] == "vcmfb":
+            fields[2] = "vcmfb_fold"
+            lines[index] = " ".join(fields)
+            moved += 1
+    end = next((index for index, line in enumerate(lines) if line.strip().lower() == ".ends chopamp"), None)
+    if moved < 2 or end is None:
+        raise SizingError("the schematic has no folding sources xmfp and xmfn on vcmfb to break")
+    lines[end:end] = ["vcmfb_probe vcmfb_fold vcmfb dc 0 ac 0", "icmfb_probe 0 vcmfb_fold dc 0 ac 0"]
+    return "\n".join(lines) + "\n"
+
+
 def device_models(netlist):
     models = dict(re.findall(r"^x(\w+?)_1 \S+ \S+ \S+ \S+ sky130_fd_pr__(\w+)", netlist, re.M))
     quad = re.search(r"^\.subckt chquad_out .*?^xs1_1 \S+ \S+ \S+ \S+ sky130_fd_pr__(\w+)", netlist, re.M | re.S)
@@ -246,7 +265,7 @@ def simulate(design, sizes, folder, workers, conditions=None, number=0):
     folder.mkdir(parents=True, exist_ok=True)
     netlist = design.netlist(sizes)
     cells = folder / "chopamp.spice"
-    cells.write_text(netlist)
+    cells.write_text(break_cmfb(netlist))
     lines = margin_lines(netlist, design.space.margin["devices"])
     kit = spice.kit_folder()
     jobs = []
@@ -278,7 +297,8 @@ def condense(raw, condition):
         "r_unit_ohm":   raw["r_unit_ohm"][0],
         "temp":         condition.temp,
     }
-    for name in ("vn_20k_nv", "gain_db", "pm_deg", "pm_cm_deg", "loop_gain_db", "loop_gain_100hz_db", "ugf_khz"):
+    for name in ("vn_20k_nv", "gain_db", "pm_deg", "pm_cm_deg", "loop_gain_db", "loop_gain_100hz_db", "ugf_khz",
+                 "pm_cmfb_deg", "loop_cmfb_db", "ugf_cmfb_khz"):
         if name in raw:
             figures[name] = raw[name][0]
     margins = {name[4:-3]: values[0] for name, values in raw.items() if name.startswith("sat_")}
@@ -400,6 +420,9 @@ def judge(design, trial, models):
         if "loop_gain_db" in figures:
             hold(f"{where}.loop_gain_db", figures["loop_gain_db"], {"min": limits["loop_gain_db"]},
                  limits["loop_gain_db"])
+        if "pm_cmfb_deg" in figures:
+            hold(f"{where}.pm_cmfb_deg", figures["pm_cmfb_deg"], {"min": limits["cmfb_phase_margin_deg"]},
+                 limits["cmfb_phase_margin_deg"])
         hold(f"{where}.sat_min_mv", figures["sat_min_mv"], {"min": margin_limit}, 1000)
         ron_in, ron_fb, loss_in, loss_fb = switch_figures(trial.sizes, figures, condition.temp)
         figures.update(ron_in_ohm=ron_in, ron_fb_ohm=ron_fb, loss_in_db=loss_in, loss_fb_db=loss_fb)

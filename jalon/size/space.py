@@ -86,6 +86,10 @@ def read_variables(table):
     return variables
 
 
+LIMITS = ("gain_db", "loop_gain_db", "cmfb_phase_margin_deg", "switch_ron_ohm", "switch_loss_db",
+          "sigma_k_percent", "offset_3sigma_mv")
+
+
 class Space:
     def __init__(self, path):
         data = read_toml(path, "space")
@@ -99,6 +103,9 @@ class Space:
         self.margin      = data["margin"]
         self.limits      = data["limits"]
         self.area        = data["area"]
+        for key in LIMITS:
+            if not isinstance(self.limits.get(key), (int, float, list)):
+                raise SizingError(f"space {path} has no limit {key}")
         for name, expression in self.ties.items():
             if not isinstance(expression, str):
                 raise SizingError(f"tie {name}: expected an expression as text")

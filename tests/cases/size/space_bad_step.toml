@@ -88,12 +88,13 @@ devices  = ["ma1", "ma2", "mb1", "mb2", "mta", "mtb", "mfp", "mfn", "mcp", "mcn"
 # ------------------------------------------------------------------------------
 
 [limits]
-gain_db          = [39.7, 40.3]
-loop_gain_db     = 50
-switch_ron_ohm   = 1000
-switch_loss_db   = 0.05
-sigma_k_percent  = 1.0
-offset_3sigma_mv = 4.5
+gain_db               = [39.7, 40.3]
+loop_gain_db          = 50
+cmfb_phase_margin_deg = 30
+switch_ron_ohm        = 1000
+switch_loss_db        = 0.05
+sigma_k_percent       = 1.0
+offset_3sigma_mv      = 4.5
 
 # ------------------------------------------------------------------------------
 # area estimate
