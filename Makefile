@@ -69,7 +69,7 @@ build/chopamp/chopamp.spice: $(CHOPAMP)/chopamp.spice $(CHOPAMP)/sizes.toml $(CH
 # ------------------------------------------------------------------------------
 
 test: | $(PYTHON)
-	$(PYTHON) -m pytest -q $(PYTEST_ARGS)
+	$(PYTHON) -m pytest -q --durations=15 $(PYTEST_ARGS)
 
 clean:
 	rm -rf build

@@ -41,6 +41,8 @@ Each trial fills the schematic template with the generator that ``make`` uses, w
 
 The trial bench ``benches/size_trial.sp`` holds the static case of the noise and loop benches, with the junction common mode or a forced one, the Tian probes at senp and senn, and the chopper phase set by the 1 kOhm pull on the divider output. It runs in the phase low only. The sizing runner supplies the models, ``.temp``, vdd, vcm and the divider unit, and the switches ``do_noise`` and ``do_loop`` through ``.csparam``. Every condition runs the operating point, which gives the supply current, the output common-mode error against the input common mode, the saturation margin vds - vdsat of every listed device, and the gm, cgg and gds of the hand figures. Noise gives the input-referred noise at 20 kHz and, as the output noise over the input noise at 10 Hz, the static closed-loop gain, which saves the operating point of an ac run. Loop drives one probe side at a time. The nominal block is symmetric, so the differential and common-mode returns separate as the difference and sum of the two outputs, and two ac runs give both loops where the loop bench needs four. The phase margins at tt, 80.789 and 68.759 deg, equal those of the loop bench at tt in the phase low.
 
+The first-stage common-mode loop has no node of its own where a probe could sit, so the trial moves the gates of the folding sources xmfp and xmfn onto a node vcmfb_fold and joins it to vcmfb through a Tian probe pair, vcmfb_probe and icmfb_probe. The diode xmcd stays on vcmfb, on the driving side. Two more ac runs then give that loop's return ratio, its phase margin pm_cmfb_deg and its crossing frequency ugf_cmfb_khz. The signed-off schematic carries no probe.
+
 The conditions come from the locked limits file and from the space file. Every row that the trial gives names its corners, all four by default, and its own ``at``, and each distinct condition runs once with the analyses that its rows need. The two crossings of the space file add the cases where the first schematic lost its loop gain and margins. The conditions are listed below.
 
 ==========================  ============================  ===========  ===================================
@@ -68,6 +70,7 @@ constraint                               limit                                fi
 noise rows                               35 nV/rtHz or less                   vn_20k_nv
 current rows                             60 uA or less                        static supply current
 phase_margin, cm_phase_margin            60 deg or more                       pm_deg, pm_cm_deg
+first-stage common-mode loop             30 deg or more                       pm_cmfb_deg
 startup_cm, startup_cm_hot               50 mV or less                        static output common-mode error
 static closed-loop gain                  39.7 to 40.3 dB                      gain_db
 DC loop gain                             50 dB or more                        loop gain at 1 Hz
@@ -78,6 +81,8 @@ sigma(k)                                 under 1 %                            se
 first-stage offset, 3 sigma              under 4.5 mV                         section 5
 area estimate                            40000 um2 or less                    section 5
 =======================================  ===================================  ======================================
+
+The first-stage common-mode loop has no row of the specification. Its limit of 30 deg comes from two points, both at tt with the servo of section 6. Trial 118 of the study of section 7 holds 1.6 deg there and oscillates in the chop bench, while the first sizes hold 22.4 deg and ring for under a microsecond after each clock edge, which the chopped rows pass (section 8). A chip team would ask 45 deg of such a loop, and no point tried by hand reached it without breaking the bias (section 10).
 
 The listed devices are in the space file. Diodes, the start-up leg, the switches and the clock path are left out. The static supply current leaves out the clock path's switching current, under 1 uA in the plan, which the chop bench counts, and the static common-mode error stands for the start-up rows, which the startup bench judges on the chosen point. Optuna's constrained TPE receives one constraint a trial, the sum of the normalised violations, or the least slack where nothing fails. A trial with a failed run carries a violation of 1000.
 
@@ -92,25 +97,62 @@ The switch criteria take the on-resistance as 1 / gds of the conducting switch g
 
 The area estimate adds the generators' footprints. A transistor row grows by one finger pitch a finger, so two drawn pairs of the same device, W and L give each row's fixed part and its area a finger. The divider is drawn as it is. The Miller capacitors are drawn as one common-centroid array of 2 x 4 units, the output quad as it is. CH_in and CH_fb need isolated bodies, which no generator draws yet, so each counts the plan's 1100 um2. The clock path counts 500 um2, what remains of the plan's 2700 um2 for choppers and clock after those two, and routing, rings and pins the plan's 10000 um2.
 
+The phase margin of the first-stage common-mode loop is checked against a second simulation, ``design/chopamp/study/cmfb_ring.py``. It kicks vcmfb with a 20 nA current step at tt in the trial schematic and reads the ring-down of vcmfb as one pair of closed-loop poles. The decrement between the first two peaks of the sign opposite to the first swing gives the damping, and with the ring frequency it gives the crossing frequency and phase margin of a loop with two poles. The first swing is left out because it also carries the direct response to the step. At commit 7c6cdc0 the two methods gave the figures below, on the first sizes with the servo of section 6 and on the sizes of trial 118 with the same servo.
+
+============  ==================  ===================  ==================  ===================
+sizes         Tian margin (deg)   ring margin (deg)    Tian crossing       ring crossing
+============  ==================  ===================  ==================  ===================
+first         22.4                18.2                 2655 kHz            2837 kHz
+trial 118     1.6                 1.1                  4127 kHz            4166 kHz
+============  ==================  ===================  ==================  ===================
+
+The loop has more than two poles, so the two margins of the first sizes differ by 4.2 deg. ``tests/test_cmfb_ring.py`` runs the comparison on the present sizes and holds the margins within 8 deg and the crossings within 15 %, which a factor of 2 in either figure breaks. It also reads back damped sine waves of known damping, with and without a direct first swing, and fails on a flat response and on a schematic without the probe.
+
 The tests check each hand figure. ``tests/test_size.py`` holds sigma(k) at the plan's areas, the offset of pair A alone and with the folding sources added, the noise efficiency of an ideal bipolar transistor, which must be 1, the switch figures from given gds and cgg, a row estimate against a drawn pair, every limit with a value just past it, the least margin picked in both orders, the Pareto front with unequal points in both orders, and every bad input. ``tests/test_size_study.py`` runs two studies of two trials at tt with one seed and compares their records, a study of two trials at every condition through the command, a front of two points, and one trial at tt against ``signoff sim`` of the noise and loop benches on the schematic that ``make`` builds (section 9).
 
-6 The servo and the CMFB, as tried
+6 The output common-mode servo
+==============================
+
+The first schematic drove vcmo, the gate line of the output loads, straight from the drain of the servo PMOS xms1, whose gate sits on pair A's tail node sa at 0.2 to 0.4 V. Its source then sits a threshold above sa while vcmo, one PMOS diode below vdd, follows the supply, so xms1 left saturation on fast devices when hot and the output common mode rose. Two mends were tried.
+
+The first mend folds both pair drains into NMOS diodes, xms4 and xms6, and returns xms1's current to vcmo through the NMOS mirror xms7 and the PMOS mirror xms8 and xms9. It is the template of commit 7f93d86, on which the first study of section 8 ran. Its chop and startup runs at the first sizes ran well past the first schematic's times and were stopped unread, and no study looked further into why.
+
+The servo of the design takes the second mend. Only xms2's side reaches vcmo, through the NMOS mirror xms3, and xms8, a copy of the bias PMOS with half the fingers of the servo tail xms5, sources the half tail current that xms3 sinks at balance. xms1 drains into the NMOS diode xms6. No servo drain follows vcmo and no slow node is added. The servo keeps half of its pair's transconductance, and the output common-mode loop then held 70.8 deg of phase margin or more at the sizing conditions, against 64.0 deg with the first servo. The servo tail doubles to two bias fingers, 1.1 uA more supply current at tt.
+
+The table below gives the static output common-mode error and the least saturation margin of the listed devices at the first sizes with the first servo and with the servo of the design. The first columns come from ``design/chopamp/study/trial_figures.py --revision a7b855f --drop ms7 ms9`` with the sizing code of commit aea0a72, and the second from ``trial_figures.py`` on the tree of commit 37fcb19. Margins are vds - vdsat in mV.
+
+========================  ====================  =====================  =====================  ======================
+condition                 first, cm (mV)        first, margin          design, cm (mV)        design, margin
+========================  ====================  =====================  =====================  ======================
+ff_hot                    77.8                  -151.6 (xms1)          13.6                   75.6 (xmkn)
+ff_cold_temp85_vdd1.98    49.2                  -113.7 (xms1)          10.5                   53.7 (xms1)
+ss_hot                    9.4                   -18.2 (xmc2)           16.0                   -18.1 (xmc2)
+ss_hot_rlow               8.4                   -94.7 (xmc2)           14.9                   -94.6 (xmc2)
+ss_hot_temp-40_vcm0.85    17.5                  -1.4 (xmc2)            28.5                   -1.3 (xmc2)
+========================  ====================  =====================  =====================  ======================
+
+With the servo of the design, xms1 keeps 53.7 mV of margin at the hot case and the output common mode stays within 28.5 mV of the input at every sizing condition. The margins of xmc2 and the DC loop gain at ss_hot_rlow, 41.0 dB, are those of the first sizes, which the servo does not touch. The DC loop gain is low there because the feedback divider loads the class-A second stage: its gain is close to gm2 times the divider's resistance, which falls with low res_high_po, while the bias current rises as T/R.
+
+``signoff sim signoff/chopamp.toml chop startup --schematic`` on the tree of commit 37fcb19, first sizes with the servo of the design, gave the figures below. Each of the ten runs took under 6 minutes of one core, as those of the first schematic do.
+
+========================  ========  ==========  ==========  ===========  =============  ==========
+corner                    gain_db   gain22_db   idd_ua      settle_us    cm_error_mv    step22_mv
+========================  ========  ==========  ==========  ===========  =============  ==========
+tt                        40.007    40.006      38.445      4.80         8.66           2.2015
+ss_hot                    40.020    40.020      37.794      4.32         15.95          2.2051
+ff_cold                   39.996    39.995      37.486      5.45         3.42           2.1988
+ff_hot                    39.961    39.961      39.950      3.74         13.63          2.1900
+ff_cold_temp85_vdd1.98    39.962    39.962      53.141      3.64         10.53          2.1903
+========================  ========  ==========  ==========  ===========  =============  ==========
+
+startup_cm_hot is then met by 39.5 mV and startup_cm at ff_hot by 36.4 mV, against 0.7 mV and a miss of 27.9 mV with the first servo.
+
+7 The first-stage common-mode loop
 ==================================
 
-The first schematic drove vcmo, the gate line of the output loads, straight from the drain of the servo PMOS xms1, whose gate sits on pair A's tail node sa at 0.2 to 0.4 V. Its drain could then sit no higher than about a threshold above its gate, while vcmo, one PMOS diode below vdd, rose to 0.79 V at ff_hot, so xms1 left saturation on fast devices when hot and the output common mode rose. The tried servo folds both pair drains into NMOS diodes, xms4 and xms6, and returns xms1's current to vcmo through the NMOS mirror xms7 and the PMOS mirror xms8 and xms9, so that no servo drain follows vcmo. A standard-threshold servo pair was tried first and rejected, because its threshold of 1.1 V at ss and -40 degC left its tail under 30 mV of margin. The tried first-stage CMFB pairs xmc1 to xmc4 are standard-threshold devices, whose larger gate-source voltage moves their sources down and keeps xmc2 and xmc4 saturated, their drains sitting a PMOS diode below vdd.
+The sizes of trial 118 of the first study (section 8) missed the chopped gain at ss_hot with either servo. A 60 us run of the chop bench at ss_hot, first sizes against trial 118 with the servo of the design, shows why. With the sizes of trial 118, o1p and o1n swing together by 0.65 V, vcmfb by 0.17 V and the outputs by 90 mV, at about 1 MHz, from the first microsecond to the end of the run. With the first sizes the same nodes ring for about a microsecond after each clock edge and then rest. The first-stage common-mode loop oscillates, and the static trial could not see it, because the operating point settles on the unstable balance.
 
-The table below gives the trial figures of the first schematic and of the mended one at the same sizes. The first comes from ``design/chopamp/study/trial_figures.py --revision a7b855f --drop ms7 ms9`` with the sizing code of commit aea0a72, which runs the first schematic finger by finger, and the second is trial 0 of the study of section 7, whose sizes are those of the first schematic. Margins are the least vds - vdsat over the listed devices, in mV, and cm is the static output common-mode error.
-
-========================  ====================  =====================  =====================  ======================
-condition                 first, cm (mV)        first, margin          mended, cm (mV)        mended, margin
-========================  ====================  =====================  =====================  ======================
-ff_hot                    77.8                  -151.6 (xms1)          1.2                    75.7 (xmkn)
-ff_cold_temp85_vdd1.98    49.2                  -113.7 (xms1)          0.1                    82.1 (xmnn)
-ss_hot                    9.4                   -18.2 (xmc2)           9.8                    68.0 (xmc2)
-ss_hot_rlow               8.4                   -94.7 (xmc2)           15.1                   -19.0 (xmc2)
-========================  ====================  =====================  =====================  ======================
-
-The mended topology holds the output common mode within 15.1 mV of the input at every condition, against 77.8 mV at ff_hot before. At the first sizes it still missed the DC loop gain, 47.9 dB at ss_hot and 40.1 dB at ss_hot_rlow, the margin of xmc2 at ss_hot_rlow and that of xmnn at hot_hv_ss by 0.1 mV, which the sizing study then took up. The tried template is ``design/chopamp/chopamp.spice`` at commit 7f93d86, the commit of the study, and the design template is again that of the first schematic (section 8). The DC loop gain is low there because the feedback divider loads the class-A second stage: its gain is close to gm2 times the divider's resistance, which falls with low res_high_po, while the bias current rises as T/R.
+The trial now probes that loop (section 3). In ``trial_figures.py`` runs with the servo of the design, on the tree of commit 37fcb19, trial 118 holds 1.4 to 7.9 deg of phase margin there at the five conditions with a loop run, and the first sizes 22.1 to 34.1 deg, crossing unity gain at 2.35 to 3.55 MHz. The return ratio of the first sizes at tt has its dominant pole at about 5 kHz on o1p and o1n and a second pole near 150 kHz, and the return from o1 to vcmfb has a notch near 2.5 MHz. Single trials at tt and ff_cold, run with a script outside the repository, moved the margin little with the CMFB pair alone. The CMFB pair at 0.5/3 um gave about 30 deg, 30 um Miller capacitors as well about 35 deg, and half the CMFB tail as well 46 to 50 deg, at the cost of 15 dB of DC loop gain at tt.
 
 7 Study at seed 7
 =================

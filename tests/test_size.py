@@ -39,7 +39,7 @@ def test_start_point_lies_on_the_grid():
     point = space.start(sizes())
     for variable in space.variables:
         assert point[variable.name] in variable.grid()
-    assert point["k"] == 2
+    assert point["k"] == sizes()["pair_a"]["fingers"] // sizes()["pair_b"]["fingers"]
 
 
 @pytest.mark.parametrize("k, rf_units, pair_b, tail_b", [(2, 49, 8, 24), (4, 24, 4, 12)])

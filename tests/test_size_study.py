@@ -52,6 +52,7 @@ def test_a_short_study_writes_its_records(tmp_path, capsys):
     assert header[:3] == ["trial", "feasible", "reason"]
     for condition in ("tt", "ss_hot", "ff_cold", "ff_hot", "ss_hot_rlow", "hot_hv_ss"):
         assert f"{condition}.sat_min_mv" in header
+    assert "ss_hot_rlow.pm_cmfb_deg" in header
     assert (tmp_path / "noise.png").stat().st_size > 0
     feasible = [row for row in rows[1:] if row[1] == "yes"]
     if feasible:

@@ -102,7 +102,7 @@ xmsn vcmo g2n vss vss sky130_fd_pr__nfet_01v8 W={stage2.nw} L={stage2.nl} $ repe
 * tail current that ms3 sinks at balance. ms1 drains into a diode. Driving vcmo
 * from ms1 put its drain within a threshold of its gate at sa, and it left
 * saturation on fast devices when hot. A PMOS mirror to return ms1's current
-* was tried too, and its slow nodes stretched the chopped transients.
+* was tried too, and its chop and startup runs took far longer than these.
 xms1 sq   sa  ss   vdd sky130_fd_pr__pfet_01v8_lvt W={servo.w}  L={servo.l}  $ repeat {servo.fingers}
 xms2 sd   sb  ss   vdd sky130_fd_pr__pfet_01v8_lvt W={servo.w}  L={servo.l}  $ repeat {servo.fingers}
 xms3 vcmo sd  vss  vss sky130_fd_pr__nfet_01v8     W={servo.nw} L={servo.nl} $ repeat {servo.nfingers}

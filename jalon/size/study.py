@@ -11,8 +11,8 @@ from pathlib import Path
 from .chopamp import Design, evaluate
 from .space import SizingError
 
-FIGURES = ("vn_20k_nv", "idd_ua", "gain_db", "loop_gain_db", "pm_deg", "pm_cm_deg", "cm_error_mv",
-           "sat_min_mv", "sat_device", "ron_in_ohm", "ron_fb_ohm", "loss_in_db", "loss_fb_db")
+FIGURES = ("vn_20k_nv", "idd_ua", "gain_db", "loop_gain_db", "pm_deg", "pm_cm_deg", "pm_cmfb_deg", "ugf_cmfb_khz",
+           "cm_error_mv", "sat_min_mv", "sat_device", "ron_in_ohm", "ron_fb_ohm", "loss_in_db", "loss_fb_db")
 PENALTY = 1e3
 
 

@@ -29,7 +29,7 @@ def checkout(revision, folder):
 
 def table(design, trial):
     print(f"{'condition':24s} {'vn nV':>6s} {'idd uA':>7s} {'gain dB':>8s} {'loop dB':>8s} {'pm':>6s} "
-          f"{'pm cm':>6s} {'cm mV':>6s} {'margin mV':>10s}  device")
+          f"{'pm cm':>6s} {'pm fb':>6s} {'cm mV':>6s} {'margin mV':>10s}  device")
     for condition in design.conditions:
         figures = trial.figures.get(condition.name)
         if figures is None:
@@ -38,7 +38,7 @@ def table(design, trial):
         cell = lambda name, form: format(figures[name], form) if name in figures else "-"
         print(f"{condition.name:24s} {cell('vn_20k_nv', '6.2f'):>6s} {cell('idd_ua', '7.2f'):>7s} "
               f"{cell('gain_db', '8.3f'):>8s} {cell('loop_gain_db', '8.2f'):>8s} {cell('pm_deg', '6.1f'):>6s} "
-              f"{cell('pm_cm_deg', '6.1f'):>6s} {cell('cm_error_mv', '6.1f'):>6s} "
+              f"{cell('pm_cm_deg', '6.1f'):>6s} {cell('pm_cmfb_deg', '6.1f'):>6s} {cell('cm_error_mv', '6.1f'):>6s} "
               f"{cell('sat_min_mv', '10.1f'):>10s}  {figures['sat_device']}")
     print(f"worst noise {trial.objective:.2f} nV/rtHz, NEF {trial.nef:.2f}, area {trial.area_um2:.0f} um2, "
           f"sigma(k) {trial.sigma_k:.3f} %, first-stage offset {trial.offset_mv:.2f} mV at 3 sigma")
