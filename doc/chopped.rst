@@ -67,7 +67,7 @@ The tests check the window code and the figures of both benches in four ways.
 * ``tests/test_windows.py`` reads each bench's window lines, the ``meas integ`` and the division by the window's length, and runs them on an ideal +-0.6 V square wave that turns at every rising clk edge of that bench. Every window the bench uses, and one window moved 3.3 us off the clk corners, must read under 10 uV at the output, which is 0.1 uV at the input. A ``meas avg`` over 225 to 275 us of the same wave must read over 10 uV, so that the test is seen to fail where it should.
 * An ideal chopped stand-in (``tests/cases/chop_standin.spice``) with a gain of 100 and a +-0.6 V differential square wave on ph1 runs through both benches. The offset bench reads it under 0.1 uV at the input, and the chop bench reads 40.000 dB within 0.0008 dB. With its ph1 held, both benches count no ph1 edge.
 * A stand-in of known figures (``tests/cases/chop_standin_known.spice``) pins the terms that the ideal stand-in leaves at zero. With an own offset of 37 uV and a 0.2 uA load on the inp junction, which parts the junctions by kT/q ln(2 / 1.8) = 2.72 mV, the offset bench must read 37 uV within 0.1 uV. With 43 uA drawn from vdd the chop bench must read idd_ua = 43 uA within 0.01 uA, and with a gain of -100 it must read step22_mv = -2.2 mV. Three changed copies of the benches, ``+5*junction_dc`` in place of ``-junction_dc``, a supply current of the wrong sign and the absolute value of the step, each fail their test (``tests/cases/bench_mutations/``).
-* An operating point of the schematic at tt gives the ratio of the two tail currents, k = 2.00178, in the deck of ``test_chopped_gain_against_the_tail_ratio_and_the_divider`` run at commit cc040f2. With Rf/Rg = 49, k (1 + Rf/Rg) is 40.008 dB, against 39.998 dB from the chop bench at tt in the sign-off run. The 0.01 dB between them is the finite loop gain.
+* An operating point of the schematic at tt gives the ratio of the two tail currents, k = 2.00178, in the deck of ``test_chopped_gain_against_the_tail_ratio_and_the_divider`` run at commit cc040f2. With Rf/Rg = 49, k (1 + Rf/Rg) is 40.008 dB, against 39.998 dB from the chop bench at tt in the sign-off run. The 0.01 dB between them is the finite loop gain. With the sizes of trial 142 (the sizing datasheet, section 9) the same test in ``.ci/run`` at commit 967f371 read k = 4.00306, and with Rf/Rg = 24 that gives 40.007 dB, against 40.006 dB from ``signoff sim`` of the chop bench at tt.
 
 The row step22_polarity holds the output move of the +22 uV step at 1 mV or more at every corner, so that a step that does not move the output fails it. In the sign-off run it is 2.157 mV at ff_hot and 2.199 mV at tt.
 

@@ -9,7 +9,7 @@ Sizing of chopamp
 1 Scope
 =======
 
-This sheet describes ``jalon size chopamp``, the corner-constrained sizing of the chopamp schematic, a change of topology tried for what the first schematic lost at the crossings, the study at seed 7 with 200 trials on that topology, and why the design keeps the first schematic and its sizes for now. The block layout is not drawn, so no figure here is after extraction.
+This sheet describes ``jalon size chopamp``, the corner-constrained sizing of the chopamp schematic, the output common-mode servo that replaced the first one, the first-stage common-mode loop that a first study left oscillating, the two studies at seed 7 with 200 trials, and the sizes that the design takes from the second. The block layout is not drawn, so no figure here is after extraction.
 
 2 Command
 =========
@@ -82,7 +82,7 @@ first-stage offset, 3 sigma              under 4.5 mV                         se
 area estimate                            40000 um2 or less                    section 5
 =======================================  ===================================  ======================================
 
-The first-stage common-mode loop has no row of the specification. Its limit of 30 deg comes from two points, both at tt with the servo of section 6. Trial 118 of the study of section 7 holds 1.6 deg there and oscillates in the chop bench, while the first sizes hold 22.4 deg and ring for under a microsecond after each clock edge, which the chopped rows pass (section 8). A chip team would ask 45 deg of such a loop, and no point tried by hand reached it without breaking the bias (section 10).
+The first-stage common-mode loop has no row of the specification. Its limit of 30 deg comes from two points, both at tt with the servo of section 6. Trial 118 of the first study of section 8 holds 1.6 deg there and oscillates in the chop bench, while the first sizes hold 22.4 deg and ring for under a microsecond after each clock edge, and pass the chopped rows (sections 6 and 7). A chip team would ask 45 deg of such a loop, and no single trial outside the study reached it without losing 15 dB of DC loop gain (section 7).
 
 The listed devices are in the space file. Diodes, the start-up leg, the switches and the clock path are left out. The static supply current leaves out the clock path's switching current, under 1 uA in the plan, which the chop bench counts, and the static common-mode error stands for the start-up rows, which the startup bench judges on the chosen point. Optuna's constrained TPE receives one constraint a trial, the sum of the normalised violations, or the least slack where nothing fails. A trial with a failed run carries a violation of 1000.
 
@@ -97,18 +97,19 @@ The switch criteria take the on-resistance as 1 / gds of the conducting switch g
 
 The area estimate adds the generators' footprints. A transistor row grows by one finger pitch a finger, so two drawn pairs of the same device, W and L give each row's fixed part and its area a finger. The divider is drawn as it is. The Miller capacitors are drawn as one common-centroid array of 2 x 4 units, the output quad as it is. CH_in and CH_fb need isolated bodies, which no generator draws yet, so each counts the plan's 1100 um2. The clock path counts 500 um2, what remains of the plan's 2700 um2 for choppers and clock after those two, and routing, rings and pins the plan's 10000 um2.
 
-The phase margin of the first-stage common-mode loop is checked against a second simulation, ``design/chopamp/study/cmfb_ring.py``. It kicks vcmfb with a 20 nA current step at tt in the trial schematic and reads the ring-down of vcmfb as one pair of closed-loop poles. The decrement between the first two peaks of the sign opposite to the first swing gives the damping, and with the ring frequency it gives the crossing frequency and phase margin of a loop with two poles. The first swing is left out because it also carries the direct response to the step. At commit 7c6cdc0 the two methods gave the figures below, on the first sizes with the servo of section 6 and on the sizes of trial 118 with the same servo.
+The phase margin of the first-stage common-mode loop is checked against a second simulation, ``design/chopamp/study/cmfb_ring.py``. It kicks vcmfb with a 20 nA current step at tt in the trial schematic and fits eight damped modes to the first 4 us of the ring-down of vcmfb, resampled every 5 ns, by the matrix pencil method. The ring rides on slower modes of the other loops, which is why its peaks alone are not read. The ringing pair of largest amplitude, a pair whose damping is under 0.707 and whose amplitude is over a twentieth of the largest mode's, is read as the loop's pair of closed-loop poles, and its damping and frequency give the crossing frequency and phase margin of a loop with two poles. A pair damped more would stand for a margin over 65 deg. Run at the commit after 967f371, the two methods gave the figures below, all with the servo of section 6.
 
 ============  ==================  ===================  ==================  ===================
 sizes         Tian margin (deg)   ring margin (deg)    Tian crossing       ring crossing
 ============  ==================  ===================  ==================  ===================
-first         22.4                18.2                 2655 kHz            2837 kHz
-trial 118     1.6                 1.1                  4127 kHz            4166 kHz
+first         22.4                26.7                 2655 kHz            2722 kHz
+trial 118     1.6                 1.4                  4127 kHz            4168 kHz
+trial 142     35.2                33.3                 3625 kHz            3930 kHz
 ============  ==================  ===================  ==================  ===================
 
-The loop has more than two poles, so the two margins of the first sizes differ by 4.2 deg. ``tests/test_cmfb_ring.py`` runs the comparison on the present sizes and holds the margins within 8 deg and the crossings within 15 %, which a factor of 2 in either figure breaks. It also reads back damped sine waves of known damping, with and without a direct first swing, and fails on a flat response and on a schematic without the probe.
+The loop has more than two poles, so the margins differ by up to 4.3 deg and the crossings by up to 8 %. ``tests/test_cmfb_ring.py`` runs the comparison on the present sizes and holds the margins within 8 deg and the crossings within 15 %, which a factor of 2 in either figure breaks. It also reads back damped sine waves of known damping, with a direct first swing and with a slow mode beneath, and fails on a flat response, on one that does not ring and on a schematic without the probe.
 
-The tests check each hand figure. ``tests/test_size.py`` holds sigma(k) at the plan's areas, the offset of pair A alone and with the folding sources added, the noise efficiency of an ideal bipolar transistor, which must be 1, the switch figures from given gds and cgg, a row estimate against a drawn pair, every limit with a value just past it, the least margin picked in both orders, the Pareto front with unequal points in both orders, and every bad input. ``tests/test_size_study.py`` runs two studies of two trials at tt with one seed and compares their records, a study of two trials at every condition through the command, a front of two points, and one trial at tt against ``signoff sim`` of the noise and loop benches on the schematic that ``make`` builds (section 9).
+The tests check each hand figure. ``tests/test_size.py`` holds sigma(k) at the plan's areas, the offset of pair A alone and with the folding sources added, the noise efficiency of an ideal bipolar transistor, which must be 1, the switch figures from given gds and cgg, a row estimate against a drawn pair, every limit with a value just past it, the least margin picked in both orders, the Pareto front with unequal points in both orders, and every bad input. ``tests/test_size_study.py`` runs two studies of two trials at tt with one seed and compares their records, a study of two trials at every condition through the command, a front of two points, and one trial at tt against ``signoff sim`` of the noise and loop benches on the schematic that ``make`` builds (section 10). ``tests/test_size.py`` also holds the break of the first-stage common-mode loop, which must move the folding-source gates alone and fails on a schematic without them, and that loop's margin just past its limit.
 
 6 The output common-mode servo
 ==============================
@@ -154,57 +155,66 @@ The sizes of trial 118 of the first study (section 8) missed the chopped gain at
 
 The trial now probes that loop (section 3). In ``trial_figures.py`` runs with the servo of the design, on the tree of commit 37fcb19, trial 118 holds 1.4 to 7.9 deg of phase margin there at the five conditions with a loop run, and the first sizes 22.1 to 34.1 deg, crossing unity gain at 2.35 to 3.55 MHz. The return ratio of the first sizes at tt has its dominant pole at about 5 kHz on o1p and o1n and a second pole near 150 kHz, and the return from o1 to vcmfb has a notch near 2.5 MHz. Single trials at tt and ff_cold, run with a script outside the repository, moved the margin little with the CMFB pair alone. The CMFB pair at 0.5/3 um gave about 30 deg, 30 um Miller capacitors as well about 35 deg, and half the CMFB tail as well 46 to 50 deg, at the cost of 15 dB of DC loop gain at tt.
 
-7 Study at seed 7
-=================
+8 Studies at seed 7
+==================
 
-``jalon size chopamp --seed 7 --trials 200`` ran at commit 7f93d86 on this machine with 8 ngspice runs side by side. It took 4702 s (78.4 minutes, 23.5 s a trial) as a benchmark, not a timed test, and found 91 feasible trials, the first at trial 58. Of the 109 infeasible trials, 11 ended in a run that failed, each a loop that never crossed unity gain within the sweep, and 69 had their worst violation or their failed run at ss_hot_rlow. The best feasible trial is trial 118, with a worst noise of 33.22 nV/rtHz at ss_hot with the input common mode at 0.55 V. The next four feasible trials lie within 0.07 nV/rtHz of it.
+Two studies ran with ``jalon size chopamp --seed 7 --trials 200`` on this machine, 8 ngspice runs side by side, each as a benchmark and not as a timed test.
 
-8 The chosen point and its sign-off
+The first ran at commit 7f93d86, with the servo folded through two mirrors and without the probe of the first-stage common-mode loop. It took 4702 s (78.4 minutes, 23.5 s a trial) and found 91 feasible trials, the first at trial 58. The best was trial 118, with a worst noise of 33.22 nV/rtHz at ss_hot with the input common mode at 0.55 V. Commit fca3636 took its sizes, and its sign-off read a chopped gain of 35.005 dB at ss_hot, against the specification's 39.5 dB, with the supply current 3.4 uA above the static figure. Its startup runs each took over 8 minutes of one core and the run was stopped. Section 7 gives the cause.
+
+The second ran on the tree of commit 37fcb19, with the servo of the design and the first-stage common-mode loop held to 30 deg. It took 5496 s (91.6 minutes, 27.5 s a trial), with two ring-down runs of one core each sharing the machine for some minutes. It found 47 feasible trials, the first at trial 126. Of the 153 infeasible trials, 5 ended in a run whose loop never crossed unity gain within the sweep, 89 had their worst violation at ss_hot_rlow, and the worst violations were the DC loop gain in 70 trials, the noise at 0.55 V in 27, the first-stage common-mode margin in 14 and the output common-mode margin in 14. The best feasible trial is trial 142, with a worst noise of 33.18 nV/rtHz at ss_hot with the input common mode at 0.55 V. The next feasible trial, 184, gives 34.23 nV/rtHz.
+
+9 The chosen point and its sign-off
 ===================================
 
-Trial 118 was chosen first, and commit fca3636 wrote its sizes to ``design/chopamp/sizes.toml`` with the tried topology. Against the first schematic it widens pair A and pair B to 7.8/1.4 um, lengthens the tail sinks to 3 um, narrows and shortens the folding sources to 1.5/6 um, halves the NMOS sink fingers to 2 at 18 um, widens the CMFB pairs to 3.5/0.5 um with 6 tail fingers, doubles the divider's unit resistance with units of 1 x 40 um, gives the second-stage loads 2/4 um, sets the Miller capacitors to 18.8 um squares and raises the bias resistor to 15 units. Its static margins, from trial 118 of the study, and those of the first schematic, from the first-schematic run of section 6, are as follows.
+Commit 967f371 writes the sizes of trial 142 to ``design/chopamp/sizes.toml``. Against the first sizes it narrows and lengthens the pairs to 4.2/1.8 um with k = 4, so that pair B keeps 4 fingers and the divider 24 units of 1 x 44 um a side, widens the tail sinks to 15/1.5 um, makes the folding sources 1.0/4 um, shortens the PMOS cascode reference to 1 um, lengthens the NMOS cascode reference to 18 um, gives the NMOS sinks 2 fingers at 14 um, shortens the CMFB pairs to 0.5 um, gives the second stage 8 fingers with loads of 2.5/7 um, sets the Miller capacitors to 27.2 um squares, lengthens the servo pair to 2.5 um and raises the bias resistor to 16 units.
 
-==============================  ==========================  ==========================
-figure                          first schematic             trial 118
-==============================  ==========================  ==========================
-worst noise                     31.06 nV/rtHz               33.22 nV/rtHz
-noise efficiency factor         10.74                       10.72
-least phase margin              78.3 deg (ss_hot_rlow)      75.4 deg (ss_hot_rlow)
-least common-mode phase margin  64.0 deg (ss_hot_rlow)      71.0 deg (ff_hot)
-least DC loop gain              41.0 dB (ss_hot_rlow)       50.7 dB (ss_hot_rlow)
-least saturation margin         -151.6 mV (xms1, ff_hot)    56.5 mV (xmkn, ff_cold)
-worst output common-mode error  77.8 mV (ff_hot)            16.9 mV (ss, -40 degC, 0.85 V)
-static current at the hot case  51.70 uA                    44.09 uA
-sigma(k)                        0.722 %                     0.589 %
-first-stage offset, 3 sigma     2.76 mV                     2.38 mV
-area estimate                   not formed                  32850 um2
-==============================  ==========================  ==========================
+The static margins of the chosen point come from ``design/chopamp/study/trial_figures.py`` on the tree of commit 967f371, and those of the first schematic from the run of section 6 at a7b855f. The first-stage common-mode margin of the first sizes is that of the servo of the design (section 7), since the first schematic was not run with the probe.
 
-The hot case is ff, 85 degC, 1.98 V with low resistance, the condition of current_hot. The area of the first schematic is not formed, because its servo lacks parts that the estimate of the tried topology counts.
+==================================  ==========================  ==========================
+figure                              first schematic             trial 142
+==================================  ==========================  ==========================
+worst noise                         31.06 nV/rtHz               33.18 nV/rtHz
+noise efficiency factor             10.74                       9.98
+least phase margin                  78.3 deg (ss_hot_rlow)      85.6 deg (ss_hot_rlow)
+least common-mode phase margin      64.0 deg (ss_hot_rlow)      72.0 deg (ff_cold)
+least first-stage CM phase margin   22.1 deg (ff_cold)          34.0 deg (ff_cold)
+least DC loop gain                  41.0 dB (ss_hot_rlow)       50.3 dB (ss_hot_rlow)
+least saturation margin             -151.6 mV (xms1, ff_hot)    57.8 mV (xmnn, hot_hv_ss)
+worst output common-mode error      77.8 mV (ff_hot)            28.8 mV (ss, -40 degC, 0.85 V)
+static current at the hot case      51.70 uA                    38.55 uA
+sigma(k)                            0.722 %                     0.878 %
+first-stage offset, 3 sigma         2.76 mV                     2.83 mV
+area estimate                       not formed                  31330 um2
+==================================  ==========================  ==========================
 
-The sign-off of commit fca3636, ``.ci/run`` on a fresh clone on six of the eight cores, passed its tests and the primitives' sign-off, and its chop bench then read the gains below. It was stopped there, because its startup runs had each taken over 8 minutes of one core, where those of the first schematic take about 78 s, so the run could not end within the CI budget.
+The hot case is ff, 85 degC, 1.98 V with low resistance, the condition of current_hot. The area of the first schematic is not formed, because the estimate counts the parts of the present servo. The chosen point keeps 1.8 nV/rtHz below the specification's 35 nV/rtHz at its worst condition and 0.3 dB above the 50 dB of DC loop gain at ss_hot_rlow, the two constraints that bound it.
 
-=======  ========  ==========  =========  ==========
-corner   gain_db   gain22_db   step22_mv  idd_ua
-=======  ========  ==========  =========  ==========
-tt       40.003    40.002      2.200      32.12
-ss_hot   35.005    35.108      1.253      35.33
-ff_cold  40.002    not read    not read   31.49
-ff_hot   39.985    not read    not read   33.57
-=======  ========  ==========  =========  ==========
+``signoff sim signoff/chopamp.toml chop startup --schematic`` on the tree of commit 967f371 gave the chopped and start-up figures below. Each run took under 7 minutes of one core.
 
-At ss_hot the chopped gain misses the specification's 39.5 dB by 4.5 dB, and the supply current stands 3.4 uA above the static 31.9 uA of the trial, which points to a dynamic fault of the chopped loop that the static trial cannot see. The same chop and startup benches on the tried topology at the first sizes also ran well past the first schematic's times before they were stopped, unread. The design therefore keeps the first schematic's template and sizes, and ``jalon:size-optuna`` stays on the pending list until the chopped figures, or a static figure that predicts them, join the constraints.
+========================  ========  ==========  ==========  ===========  =============  ==========
+corner                    gain_db   gain22_db   idd_ua      settle_us    cm_error_mv    step22_mv
+========================  ========  ==========  ==========  ===========  =============  ==========
+tt                        40.006    40.001      27.840      5.59         3.62           2.2001
+ss_hot                    40.021    40.017      27.715      5.01         9.56           2.2043
+ff_cold                   39.999    39.992      27.224      6.26         0.06           2.1979
+ff_hot                    39.952    39.948      29.304      4.52         20.80          2.1869
+ff_cold_temp85_vdd1.98    39.951    39.948      38.608      4.37         19.17          2.1868
+========================  ========  ==========  ==========  ===========  =============  ==========
 
-9 Checks against signoff
-========================
+startup_cm_hot is met by 30.8 mV and startup_cm at ff_hot by 29.2 mV.
+
+10 Checks against signoff
+=========================
 
 ``tests/test_size_study.py`` runs one trial at tt on the sizes of ``sizes.toml`` and ``signoff sim`` of the noise and loop benches at tt on the schematic that ``make`` builds, finger by finger. It holds the noise within 0.2 %, both phase margins within 0.2 deg, the loop gain at 100 Hz within 0.1 dB, the unity-gain frequency within 1 % and the static current within 0.1 %.
 
-10 Open points
-==============
+11 Open points
+=============
 
 * The trial runs the phase low alone. Both phases agree to the printed digits in the loop bench at tt, and the sign-off benches judge both.
 * cm_edges, tt at 0.55 and 0.85 V, is not a condition of the space, so R29 stays open (``jalon:study-crossings``).
 * No front of NSGA-II was run beyond the two points of its test.
-* The chopped gain, offset and start-up figures are not constraints of a trial, and the study's best point failed the chopped gain at ss_hot.
+* The chopped gain, offset and start-up figures are not constraints of a trial. The probe of the first-stage common-mode loop stands for the fault that the first study's best point showed, and the chosen point passes the chopped rows in sign-off, but another dynamic fault would again reach sign-off unseen.
+* The first-stage common-mode loop is held to 30 deg, below the 45 deg a chip team would ask. The chosen point holds 34.0 deg at ff_cold.
 * A trial whose loop never crosses unity gain fails as a run, and so gives the sampler no figures to learn from.

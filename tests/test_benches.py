@@ -234,9 +234,9 @@ def test_each_bench_mutation_fails_its_stand_in_check(patch, case, check, tmp_pa
 # chopped gain against k (1 + Rf / Rg) from the operating point
 # ------------------------------------------------------------------------------
 
-# The chop bench's gain at tt, from `signoff run signoff/chopamp.toml` on the
-# schematic at the commit that added the chop bench.
-CHOPPED_GAIN_TT_DB = 39.998
+# The chop bench's gain at tt, from `signoff sim signoff/chopamp.toml chop
+# --schematic` on the sizes of trial 142, at commit 967f371.
+CHOPPED_GAIN_TT_DB = 40.006
 
 
 def test_chopped_gain_against_the_tail_ratio_and_the_divider(tmp_path):
@@ -277,5 +277,5 @@ echo "k = $&k"
     # both pairs in weak inversion at one current density, so gmA / gmB is the tail ratio
     ratio = sizes["divider"]["rf_units"]
     hand = 20 * math.log10(k * (1 + ratio))
-    assert k == pytest.approx(2.0, rel=0.05)
+    assert k == pytest.approx(sizes["tail"]["a_fingers"] / sizes["tail"]["b_fingers"], rel=0.05)
     assert CHOPPED_GAIN_TT_DB == pytest.approx(hand, abs=0.1)

@@ -41,10 +41,26 @@ def test_a_direct_first_swing_does_not_move_the_decrement():
     assert figures["zeta"] == pytest.approx(0.2, rel=0.05)
 
 
+def test_a_slow_mode_under_the_ring_does_not_move_the_decrement():
+    time, value = damped(0.2, 2e6)
+    after = np.clip(time - cmfb_ring.KICK_S, 0, None)
+    slow = -3 * (np.exp(-after / 2e-6) - np.exp(-after / 0.3e-6)) * (after > 0)
+    figures = cmfb_ring.ring_figures(time, value + slow)
+    assert figures["zeta"] == pytest.approx(0.2, rel=0.05)
+    assert figures["ring_khz"] == pytest.approx(2000, rel=0.01)
+
+
 def test_a_flat_response_is_an_error():
     time = np.arange(0, cmfb_ring.STOP_S, 1e-9)
-    with pytest.raises(SizingError, match="fewer than two peaks"):
+    with pytest.raises(SizingError, match="flat or not finite"):
         cmfb_ring.ring_figures(time, np.zeros_like(time))
+
+
+def test_a_response_that_does_not_ring_is_an_error():
+    time = np.arange(0, cmfb_ring.STOP_S, 1e-9)
+    after = np.clip(time - cmfb_ring.KICK_S, 0, None)
+    with pytest.raises(SizingError, match="no decaying oscillation"):
+        cmfb_ring.ring_figures(time, np.exp(-after / 1e-6) * (after > 0))
 
 
 def test_a_deck_without_the_probe_is_an_error(monkeypatch, tmp_path):

@@ -16,10 +16,15 @@ from jalon import spice                              # noqa: E402
 from jalon.size import chopamp                       # noqa: E402
 from jalon.size.space import SizingError, read_toml  # noqa: E402
 
-KICK_A   = 20e-9
-KICK_S   = 1e-6
-STOP_S   = 8e-6
-STEP_S   = 2e-9
+KICK_A     = 20e-9
+KICK_S     = 1e-6
+STOP_S     = 8e-6
+STEP_S     = 2e-9
+RING_S     = 4e-6
+RESAMPLE_S = 5e-9
+MODES      = 8
+RINGING    = 1 / math.sqrt(2)
+FLOOR      = 0.05
 
 CONTROL = f"""
 .control
@@ -56,28 +61,39 @@ def ring_deck(design, sizes, condition, folder):
 # ------------------------------------------------------------------------------
 
 def ring_figures(time, value):
-    # Successive peaks of one sign after the kick give the decrement and the ring
-    # frequency, read as a pair of closed-loop poles. The first swing also carries
-    # the direct response to the step, so the peaks taken are those of the sign
-    # opposite to it.
+    # The ring-down rides on slower modes of the other loops, so its peaks alone
+    # misread the decrement. A matrix pencil fit of a few damped modes to the
+    # uniformly resampled response gives the poles. The ringing pair of largest
+    # amplitude is read as the loop's closed-loop pair, where a pair rings if its
+    # damping is under 0.707. The slow modes of the other loops are damped more
+    # than that, and a pair damped more would stand for a margin over 65 deg.
     after = time > KICK_S
-    t, y = time[after], value[after]
-    deviation = y - y[-1]
-    peaks = [i for i in range(1, len(deviation) - 1)
-             if abs(deviation[i]) >= abs(deviation[i - 1]) and abs(deviation[i]) > abs(deviation[i + 1])
-             and abs(deviation[i]) > 1e-3 * np.max(np.abs(deviation))]
-    same = [i for i in peaks if np.sign(deviation[i]) != np.sign(deviation[peaks[0]])] if peaks else []
-    if len(same) < 2:
-        raise SizingError("the ring-down shows fewer than two peaks of one sign")
-    first, second = same[0], same[1]
-    decrement = math.log(abs(deviation[first]) / abs(deviation[second]))
-    zeta = decrement / math.sqrt(4 * math.pi ** 2 + decrement ** 2)
-    ring_hz = 1 / (t[second] - t[first])
-    natural = ring_hz / math.sqrt(1 - zeta ** 2)
+    t = np.arange(0.0, min(RING_S, time[-1] - KICK_S), RESAMPLE_S)
+    y = np.interp(t + KICK_S, time[after], value[after] - value[-1])
+    if not np.all(np.isfinite(y)) or np.max(np.abs(y)) == 0:
+        raise SizingError("the ring-down is flat or not finite")
+    rows = len(y) // 3
+    hankel = np.array([y[i:i + rows + 1] for i in range(len(y) - rows)])
+    _, _, right = np.linalg.svd(hankel, full_matrices=False)
+    basis = right[:MODES].conj().T
+    poles = np.linalg.eigvals(np.linalg.pinv(basis[:-1]) @ basis[1:])
+    powers = np.power.outer(poles, np.arange(len(y))).T
+    amplitudes = np.linalg.lstsq(powers, y.astype(complex), rcond=None)[0]
+    roots = np.log(poles.astype(complex)) / RESAMPLE_S
+    # modes under a twentieth of the largest are fitting residue
+    floor = FLOOR * np.max(np.abs(amplitudes))
+    ringing = [(abs(a), root) for a, root in zip(amplitudes, roots)
+               if abs(a) > floor and root.imag > 2 * math.pi * 1e5 and root.real < 0
+               and -root.real / abs(root) < RINGING]
+    if not ringing:
+        raise SizingError("the ring-down shows no decaying oscillation")
+    _, root = max(ringing, key=lambda item: item[0])
+    zeta = -root.real / abs(root)
+    natural = abs(root) / (2 * math.pi)
     crossing = math.sqrt(math.sqrt(1 + 4 * zeta ** 4) - 2 * zeta ** 2)
     return {
         "zeta":        zeta,
-        "ring_khz":    ring_hz / 1e3,
+        "ring_khz":    root.imag / (2 * math.pi) / 1e3,
         "ugf_khz":     natural * crossing / 1e3,
         "pm_deg":      math.degrees(math.atan(2 * zeta / crossing)),
     }
