@@ -6,8 +6,10 @@ import math
 import sys
 from pathlib import Path
 
-import numpy as np
 import pytest
+
+# The interpreter run on Debian's Python installs no sizing extra, and so no numpy.
+np = pytest.importorskip("numpy", reason="numpy comes with the sizing extra")
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "design" / "chopamp" / "study"))
