@@ -66,10 +66,9 @@ def drawn(kind, *arguments):
 def parts(sizes, models):
     size = lambda name: get_size(sizes, name)
 
-    # servo variants
-    folded = "ms9" in models
-    nmos = sum(name in models for name in ("ms3", "ms4", "ms6")) if not folded else 2
-    source = size("servo.source_fingers") if "ms8" in models and not folded else 0
+    # servo NMOS of the template, and a half-tail source where the sizes give one
+    nmos = sum(name in models for name in ("ms3", "ms4", "ms6", "ms7"))
+    source = size("servo.source_fingers") if "source_fingers" in sizes.get("servo", {}) else 0
 
     rows = [
         # part                 device                 w                  l                  active fingers
@@ -99,10 +98,9 @@ def parts(sizes, models):
         ("start-up PMOS",      models["mu1"],         size("startup.pw"), size("startup.pl"), 1),
         ("start-up NMOS",      models["mu3"],         size("startup.kw"), size("startup.kl"), 1),
     ]
-    # the servo folded through two mirrors, which a study tried, adds them
+    # the servo folded through two mirrors, which a study tried, adds its PMOS mirror
     if "ms9" in models:
         rows.append(("servo mirrors", models["ms9"], size("servo.pw"), size("servo.pl"), 2 * size("servo.pfingers")))
-        rows.append(("servo NMOS folds", models["ms7"], size("servo.nw"), size("servo.nl"), 2 * size("servo.nfingers")))
     return rows
 
 
