@@ -23,6 +23,12 @@ xdut vdd 0 inp ej2 outp outn outp outn clk chopamp
 Cp outp 0 2p
 Cn outn 0 2p
 
+* The divider's state at the operating point is held through .ic on its
+* labelled output, and released at the first time point. Without it Newton
+* can swing between the two states of the latches, and in one mismatch
+* sample at ss_hot the op fell through to a transient op that did not end.
+.ic v(xdut.phase) = 0
+
 .options reltol = 1e-5 vntol = 1e-9 abstol = 1e-14 chgtol = 1e-15
 .options klu
 

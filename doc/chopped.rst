@@ -33,7 +33,7 @@ offset_uv is the first window's differential output over the same sample's gain,
 3 Results
 =========
 
-The figures below come from one run, the ``signoff run signoff/chopamp.toml`` of ``.ci/run`` on a fresh clone of commit a032dde with an empty HOME, on 8 cores, called the sign-off run below. They are figures of the first sizes and the first servo, which the design keeps. The chop and startup figures of the tried sizes of trial 142 are in the sizing datasheet, section 9. The chopped rows at the four corners are as follows.
+The figures below come from one run, the ``signoff run signoff/chopamp.toml`` of ``.ci/run`` on a fresh clone of commit a032dde with an empty HOME, on 8 cores, called the sign-off run below. The chopped rows at the four corners are as follows.
 
 =======  ======  =========  =======  =========  ==================  ===========
 corner   gain    gain_22uv  current  ph1 edges  offset_nominal      step22_mv

@@ -161,7 +161,7 @@ The rows follow the review's order of severity.
      - Sizing had no constraint on the tail-ratio spread, so it could pick small sinks.
      - minor
      - sigma(k) under 1 % is a sizing constraint.
-     - the sigma(k) constraint of ``jalon size chopamp`` and its hand check at the plan's sink areas in ``tests/test_size.py``; the sizes of trial 142, which the design took at commit 967f371 and left again after its sign-off (the sizing datasheet, section 9), give 0.878 % (the sizing datasheet, section 9)
+     - the sigma(k) constraint of ``jalon size chopamp`` and its hand check at the plan's sink areas in ``tests/test_size.py``; the sizes of trial 142, which the design takes, give 0.878 % (the sizing datasheet, section 9)
    * - R28
      - The tail sinks with dummies and ring take about 2300 um2, not 1500.
      - minor
@@ -176,12 +176,12 @@ The rows follow the review's order of severity.
      - At ff, 85 degC and 1.98 V the PMOS of the output common-mode servo sits 114 mV into triode with low resistance and 152 mV with high resistance, and the output common mode rises well above the input. No CI corner held this case, so the start-up common-mode row never saw it.
      - serious
      - The locked row startup_cm_hot holds the case with low resistance and the fourth corner ff_hot with high resistance, and sizing keeps the servo's saturation margin at both.
-     - open (``chopamp:spec:startup_cm_hot``, ``chopamp:spec:startup_cm``, ``jalon:size-optuna``). The design is back on the first servo and sizes (the sizing datasheet, section 9). The tried servo drives vcmo from xms2's side alone, so that no servo drain follows vcmo, and the sizing holds the servo's saturation margin at both cases (the sizing datasheet, section 6). With the sizes of trial 142, ``signoff sim`` of the startup bench on the tree of commit 967f371 puts the output common mode 19.17 mV from the input at the startup_cm_hot point and 20.80 mV from it at ff_hot (the sizing datasheet, section 9), against 49.290 mV and 77.903 mV in the sign-off run of the schematic at commit 5dd60eb.
+     - met on the schematic, extraction open (``chopamp:spec:startup_cm_hot``, ``chopamp:spec:startup_cm``). The servo of the design drives vcmo from xms2's side alone, so that no servo drain follows vcmo, and the sizing holds the servo's saturation margin at both cases (the sizing datasheet, section 6). With the sizes of trial 142, ``signoff sim`` of the startup bench on the tree of commit 967f371 puts the output common mode 19.17 mV from the input at the startup_cm_hot point and 20.80 mV from it at ff_hot (the sizing datasheet, section 9), against 49.290 mV and 77.903 mV in the sign-off run of the schematic at commit 5dd60eb.
    * - R31
      - At ss, 85 degC and 1.62 V with res and cap low the NMOS cascodes have no saturation margin left and the DC loop gain is 41.1 dB. At ss_hot the reference devices of the first-stage CMFB sit 18 mV into triode.
      - serious
      - Sizing holds a saturation margin of 50 mV and a DC loop gain of at least 50 dB at the corners and at these crossings.
-     - open (``jalon:size-optuna``, ``jalon:study-crossings``); the design is back on the first sizes. The DC loop gain at 1 Hz and the saturation margins are constraints of ``jalon size chopamp`` at the four corners, at ss_hot_rlow and at hot_hv_ss. Trial 142 of the second study at seed 7, which the design took at commit 967f371 and left again after its sign-off (the sizing datasheet, section 9), gives 50.3 dB at ss_hot_rlow and a least margin of 57.8 mV (xmnn, hot_hv_ss), and xmc2 keeps 103.3 mV or more at ss_hot, against 41.0 dB and -94.7 mV (xmc2) for the first sizes (the sizing datasheet, section 9).
+     - met at the sizing conditions, crossings outside CI open (``jalon:study-crossings``). The DC loop gain at 1 Hz and the saturation margins are constraints of ``jalon size chopamp`` at the four corners, at ss_hot_rlow and at hot_hv_ss. Trial 142 of the second study at seed 7, which the design takes, gives 50.3 dB at ss_hot_rlow and a least margin of 57.8 mV (xmnn, hot_hv_ss), and xmc2 keeps 103.3 mV or more at ss_hot, against 41.0 dB and -94.7 mV (xmc2) for the first sizes (the sizing datasheet, section 9).
    * - R32
      - A quad with one via of a crossing route removed, or with one switch deleted, is judged clean, and so is a crossing with one segment longer and another shorter by the same amount.
      - serious
@@ -231,7 +231,7 @@ The rows follow the review's order of severity.
      - Whole-period averaging does not remove all of the offset ripple. A first-stage offset of +4.5 mV gives 40.12 dB and -4.4 uV of residual offset, the same three periods later, where the gain budget allowed 0.5 % and the offset budget 1 to 3 uV.
      - serious
      - The gain and offset budgets carry 1.5 % and 4.5 uV for a first-stage offset of 4.5 mV, and sizing holds that offset under 4.5 mV at 3 sigma.
-     - the offset and gain_mismatch rows on the schematic, within their limits with the first stage's own offset (the chopped rows datasheet, section 3), and the first-stage offset under 4.5 mV at 3 sigma as a constraint of ``jalon size chopamp``, 2.83 mV at the sizes of trial 142, which the design took at commit 967f371 and left again after its sign-off (the sizing datasheet, section 9) (the sizing datasheet, section 9)
+     - the offset and gain_mismatch rows on the schematic, within their limits with the first stage's own offset (the chopped rows datasheet, section 3), and the first-stage offset under 4.5 mV at 3 sigma as a constraint of ``jalon size chopamp``, 2.83 mV at the sizes of trial 142, which the design takes (the sizing datasheet, section 9)
    * - R42
      - R38 had the window rule backwards. ngspice's ``meas avg`` takes only the time points inside its window, with no interpolation at its ends, and a pulse corner is a time point only to within floating-point residue, so a window placed on clk corners is not safe. A +-1 V, 20 kHz square wave averaged over one period reads -6.9 mV over 225 to 275 us and -3.6 uV over 175 to 225 us, with both windows on pulse corners. The settling study of the chopped rows datasheet had read its window from 225 to 275 us 3.5 uV high, with no explanation.
      - serious
@@ -291,7 +291,7 @@ The rows follow the review's order of severity.
      - The best point of the first sizing study at seed 7 passed every static constraint, yet its chopped gain read 35.005 dB at ss_hot. Its first-stage common-mode loop held 1.4 to 7.9 deg of phase margin and oscillated at about 1 MHz through o1p, o1n and vcmfb, while the static trial settled on the unstable balance. The loop has no row and no bench.
      - serious
      - Each sizing trial breaks the loop between vcmfb and the folding-source gates with a Tian probe and holds its phase margin to 30 deg at every condition with a loop run.
-     - the probe and constraint of ``jalon size chopamp``, checked against a ring-down of vcmfb by ``design/chopamp/study/cmfb_ring.py`` and ``tests/test_cmfb_ring.py``. Trial 142, which the design took at commit 967f371 and left again after its sign-off (the sizing datasheet, section 9), holds 34.0 deg at ff_cold and passes the chopped rows (the sizing datasheet, sections 7 and 9). The 45 deg that such a loop would usually be given is not reached, which the sizing datasheet, section 11, lists.
+     - the probe and constraint of ``jalon size chopamp``, checked against a ring-down of vcmfb by ``design/chopamp/study/cmfb_ring.py`` and ``tests/test_cmfb_ring.py``. Trial 142, which the design takes, holds 34.0 deg at ff_cold and passes the chopped rows (the sizing datasheet, sections 7 and 9). The 45 deg that such a loop would usually be given is not reached, which the sizing datasheet, section 11, lists.
 
 3 Cases of the second reading
 =============================

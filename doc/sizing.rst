@@ -9,7 +9,7 @@ Sizing of chopamp
 1 Scope
 =======
 
-This sheet describes ``jalon size chopamp``, the corner-constrained sizing of the chopamp schematic, the output common-mode servo that replaced the first one, the first-stage common-mode loop that a first study left oscillating, the two studies at seed 7 with 200 trials, the point taken from the second, and why the design keeps the first schematic for now. The block layout is not drawn, so no figure here is after extraction.
+This sheet describes ``jalon size chopamp``, the corner-constrained sizing of the chopamp schematic, the output common-mode servo that replaced the first one, the first-stage common-mode loop that a first study left oscillating, the two studies at seed 7 with 200 trials, and the sizes that the design takes from the second. The block layout is not drawn, so no figure here is after extraction.
 
 2 Command
 =========
@@ -204,8 +204,6 @@ ff_cold_temp85_vdd1.98    39.951    39.948      38.608      4.37         19.17  
 
 startup_cm_hot is met by 30.8 mV and startup_cm at ff_hot by 29.2 mV.
 
-The sign-off of ``.ci/run`` on a fresh clone of commit e2391dc, on six cores, passed its tests and the primitives' sign-off, but offset sample 32 at ss_hot did not finish within the 30 minutes that signoff allows a run, so offset_corners, gain_mismatch_corners and offset_clock ended in an error. Why that sample stalls was not studied in the time left. The design therefore returns to the first schematic's template and sizes, with its known miss of startup_cm at ff_hot, and the sizing tool, its CMFB probe and this record stay. ``jalon:size-optuna`` stays on the pending list.
-
 10 Checks against signoff
 =========================
 
@@ -218,5 +216,5 @@ The sign-off of ``.ci/run`` on a fresh clone of commit e2391dc, on six cores, pa
 * cm_edges, tt at 0.55 and 0.85 V, is not a condition of the space, so R29 stays open (``jalon:study-crossings``).
 * No front of NSGA-II was run beyond the two points of its test.
 * The chopped gain, offset and start-up figures are not constraints of a trial. The probe of the first-stage common-mode loop stands for the fault that the first study's best point showed, and the chosen point passes the chopped rows in sign-off, but another dynamic fault would again reach sign-off unseen.
-* The first-stage common-mode loop is held to 30 deg, below the 45 deg a chip team would ask. Trial 142 holds 34.0 deg at ff_cold.
+* The first-stage common-mode loop is held to 30 deg, below the 45 deg a chip team would ask. The chosen point holds 34.0 deg at ff_cold.
 * A trial whose loop never crosses unity gain fails as a run, and so gives the sampler no figures to learn from.

@@ -234,9 +234,9 @@ def test_each_bench_mutation_fails_its_stand_in_check(patch, case, check, tmp_pa
 # chopped gain against k (1 + Rf / Rg) from the operating point
 # ------------------------------------------------------------------------------
 
-# The chop bench's gain at tt, from `signoff run signoff/chopamp.toml` on the
-# schematic at the commit that added the chop bench.
-CHOPPED_GAIN_TT_DB = 39.998
+# The chop bench's gain at tt, from `signoff sim signoff/chopamp.toml chop
+# --schematic` on the sizes of trial 142, at commit 967f371.
+CHOPPED_GAIN_TT_DB = 40.006
 
 
 def test_chopped_gain_against_the_tail_ratio_and_the_divider(tmp_path):

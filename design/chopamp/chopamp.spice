@@ -97,11 +97,19 @@ xccn outp g2n sky130_fd_pr__cap_mim_m3_1 W={miller.w} L={miller.l}
 xmsd vcmo vcmo vdd vdd sky130_fd_pr__pfet_01v8 W={stage2.pw} L={stage2.pl} $ repeat {servo.diode_fingers}
 xmsp vcmo g2p vss vss sky130_fd_pr__nfet_01v8 W={stage2.nw} L={stage2.nl} $ repeat {servo.sink_fingers}
 xmsn vcmo g2n vss vss sky130_fd_pr__nfet_01v8 W={stage2.nw} L={stage2.nl} $ repeat {servo.sink_fingers}
-xms1 vcmo sa ss vdd sky130_fd_pr__pfet_01v8_lvt W={servo.w} L={servo.l} $ repeat {servo.fingers}
-xms2 sd   sb ss vdd sky130_fd_pr__pfet_01v8_lvt W={servo.w} L={servo.l} $ repeat {servo.fingers}
-xms3 vcmo sd vss vss sky130_fd_pr__nfet_01v8 W={servo.nw} L={servo.nl} $ repeat {servo.nfingers}
-xms4 sd   sd vss vss sky130_fd_pr__nfet_01v8 W={servo.nw} L={servo.nl} $ repeat {servo.nfingers}
-xms5 ss vbp vdd vdd sky130_fd_pr__pfet_01v8 W={bias.pw} L={bias.pl} $ repeat {servo.tail_fingers}
+
+* Only ms2's side reaches vcmo, through the mirror ms3, and ms8 sources the half
+* tail current that ms3 sinks at balance. ms1 drains into a diode. Driving vcmo
+* from ms1 put its drain within a threshold of its gate at sa, and it left
+* saturation on fast devices when hot. A PMOS mirror to return ms1's current
+* was tried too, and its chop and startup runs took far longer than these.
+xms1 sq   sa  ss   vdd sky130_fd_pr__pfet_01v8_lvt W={servo.w}  L={servo.l}  $ repeat {servo.fingers}
+xms2 sd   sb  ss   vdd sky130_fd_pr__pfet_01v8_lvt W={servo.w}  L={servo.l}  $ repeat {servo.fingers}
+xms3 vcmo sd  vss  vss sky130_fd_pr__nfet_01v8     W={servo.nw} L={servo.nl} $ repeat {servo.nfingers}
+xms4 sd   sd  vss  vss sky130_fd_pr__nfet_01v8     W={servo.nw} L={servo.nl} $ repeat {servo.nfingers}
+xms6 sq   sq  vss  vss sky130_fd_pr__nfet_01v8     W={servo.nw} L={servo.nl} $ repeat {servo.nfingers}
+xms5 ss   vbp vdd  vdd sky130_fd_pr__pfet_01v8     W={bias.pw}  L={bias.pl}  $ repeat {servo.tail_fingers}
+xms8 vcmo vbp vdd  vdd sky130_fd_pr__pfet_01v8     W={bias.pw}  L={bias.pl}  $ repeat {servo.source_fingers}
 
 * ------------------------------------------------------------------------------
 * feedback divider

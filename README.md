@@ -78,7 +78,7 @@ The chopamp schematic is `design/chopamp/chopamp.spice`, a template whose sizes 
 .venv/bin/jalon size chopamp --seed 7 --trials 200 [--pareto]
 ```
 
-The command writes `build/size/chopamp/`: `trials.csv` with every trial's sizes, figures per condition and feasibility with its reason, `best_sizes.toml` with the feasible trial of least noise, `noise.png` with the noise of every trial, and with `--pareto` the front as `pareto.csv` and `pareto.png`. Copying `best_sizes.toml` to `design/chopamp/sizes.toml` makes it the design. The method, the checks of its figures, the two studies at seed 7 and why the design keeps the first schematic are in `doc/sizing.rst`.
+The command writes `build/size/chopamp/`: `trials.csv` with every trial's sizes, figures per condition and feasibility with its reason, `best_sizes.toml` with the feasible trial of least noise, `noise.png` with the noise of every trial, and with `--pareto` the front as `pareto.csv` and `pareto.png`. Copying `best_sizes.toml` to `design/chopamp/sizes.toml` makes it the design. The method, the checks of its figures, the two studies at seed 7 and the point that the design takes from the second are in `doc/sizing.rst`.
 
 ## 2 Tools the project needs
 
