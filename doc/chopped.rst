@@ -30,34 +30,38 @@ offset    75 to 125 us            1 mV step at 62.5 us   gain_db, the sample's o
 
 offset_uv is the first window's differential output over the same sample's gain, less the difference of the two junctions at the operating point. The junctions alone differ by 111 uV at 1 sigma at tt, over the 10 samples of the clock duty run of section 7, so an offset read against zero would fail the row. The difference is read before the first clock edge because the input switches inject charge into the junctions at every edge, and that charge is the block's own offset. Both benches count the edges of ph1 inside their windows, two in each, so a run in which the divider stopped fails the rows chop_clock, offset_clock and offset_nominal_clock.
 
+Both benches hold the divider output phase at 0 V through ``.ic`` while the operating point is found, and release it at the first time point. The divider's latches have two stable states there, and without the hold one mismatch sample at ss_hot, with the sizes of trial 142, failed Newton, gmin and source stepping and then stalled in ngspice's transient operating point (the sizing datasheet, section 9). Which state the divider starts in moves no window figure, because each window spans whole chop periods. That sample read -0.186 uV with phase held at either rail.
+
 3 Results
 =========
 
-The figures below come from one run, the ``signoff run signoff/chopamp.toml`` of ``.ci/run`` on a fresh clone of commit a032dde with an empty HOME, on 8 cores, called the sign-off run below. The chopped rows at the four corners are as follows.
+The figures below come from one run, ``signoff run signoff/chopamp.toml`` on the tree of commit 8260888, with the sizes of trial 142 (the sizing datasheet, section 9), on 8 cores, called the sign-off run below. The chopped rows at the four corners are as follows.
 
 =======  ======  =========  =======  =========  ==================  ===========
 corner   gain    gain_22uv  current  ph1 edges  offset_nominal      step22_mv
 =======  ======  =========  =======  =========  ==================  ===========
-tt       39.998  39.997     37.37    6          0.000               2.199
-ss_hot   40.000  40.000     36.72    6          -0.008              2.200
-ff_cold  39.992  39.990     36.44    6          0.000               2.198
-ff_hot   39.830  39.829     38.93    6          0.000               2.157
+tt       40.006  40.001     27.84    6          -0.00001            2.200
+ss_hot   40.021  40.017     27.72    6          -0.00001            2.204
+ff_cold  39.999  39.992     27.22    6          -0.00000            2.198
+ff_hot   39.952  39.948     29.30    6          -0.00001            2.187
 =======  ======  =========  =======  =========  ==================  ===========
 
-Gain is in dB, current in uA, offset_nominal, the offset of the sample without mismatch, in uV, and step22_mv, the output move of the 22 uV step, in mV. The limits of the specification are 40 dB +-0.5 dB for both gains, 60 uA for the current and -10 to 10 uV for the offset. current_hot, at ff, 85 degC, 1.98 V and res and cap low, is 51.74 uA.
+Gain is in dB, current in uA, offset_nominal, the offset of the sample without mismatch, in uV, and step22_mv, the output move of the 22 uV step, in mV. The limits of the specification are 40 dB +-0.5 dB for both gains, 60 uA for the current and -10 to 10 uV for the offset. current_hot, at ff, 85 degC, 1.98 V and res and cap low, is 38.61 uA.
 
 The offset bench ran 40 mismatch samples at each of the four corners, and every sample counted four ph1 edges. The locked rows offset and gain_mismatch name no corners, and ``signoff`` runs the samples of such a row at tt alone, so the project rows offset_corners and gain_mismatch_corners hold the same limits over the same 40 samples at every corner. The mean +- 3 sigma figures are as follows.
 
 =======  ===================  =====================
 corner   offset (uV)          gain (dB)
 =======  ===================  =====================
-tt       -1.04 to 1.14        39.839 to 40.164
-ss_hot   -1.97 to 2.07        39.810 to 40.207
-ff_cold  -0.84 to 0.89        39.817 to 40.170
-ff_hot   -0.90 to 0.94        39.692 to 39.975
+tt       -1.14 to 1.06        39.810 to 40.247
+ss_hot   -1.59 to 1.49        39.751 to 40.350
+ff_cold  -1.10 to 0.98        39.803 to 40.247
+ff_hot   -0.95 to 0.85        39.757 to 40.186
 =======  ===================  =====================
 
-The offset row holds -10 to 10 uV and the gain_mismatch row 39.5 to 40.5 dB. The widest offset is 2.07 uV at ss_hot, 21 % of the limit. The gain comes closest to a limit at ff_hot, 0.19 dB inside 39.5 dB, where the nominal gain is already 0.17 dB low. The tt figures of offset_corners are those of the locked row offset in the same run.
+The offset row holds -10 to 10 uV and the gain_mismatch row 39.5 to 40.5 dB. The widest offset is 1.59 uV at ss_hot, 16 % of the limit. The gain comes closest to a limit at ss_hot, 0.15 dB inside 40.5 dB. The tt figures of offset_corners are those of the locked row offset in the same run.
+
+The first schematic, in the sign-off run of ``.ci/run`` on a fresh clone of commit a032dde, read a gain of 39.830 to 40.000 dB with the least at ff_hot, 36.44 to 38.93 uA, current_hot 51.74 uA, offset spreads within -1.97 to 2.07 uV and gain spreads within 39.692 to 40.207 dB.
 
 4 Checks of the figures
 =======================
@@ -67,9 +71,9 @@ The tests check the window code and the figures of both benches in four ways.
 * ``tests/test_windows.py`` reads each bench's window lines, the ``meas integ`` and the division by the window's length, and runs them on an ideal +-0.6 V square wave that turns at every rising clk edge of that bench. Every window the bench uses, and one window moved 3.3 us off the clk corners, must read under 10 uV at the output, which is 0.1 uV at the input. A ``meas avg`` over 225 to 275 us of the same wave must read over 10 uV, so that the test is seen to fail where it should.
 * An ideal chopped stand-in (``tests/cases/chop_standin.spice``) with a gain of 100 and a +-0.6 V differential square wave on ph1 runs through both benches. The offset bench reads it under 0.1 uV at the input, and the chop bench reads 40.000 dB within 0.0008 dB. With its ph1 held, both benches count no ph1 edge.
 * A stand-in of known figures (``tests/cases/chop_standin_known.spice``) pins the terms that the ideal stand-in leaves at zero. With an own offset of 37 uV and a 0.2 uA load on the inp junction, which parts the junctions by kT/q ln(2 / 1.8) = 2.72 mV, the offset bench must read 37 uV within 0.1 uV. With 43 uA drawn from vdd the chop bench must read idd_ua = 43 uA within 0.01 uA, and with a gain of -100 it must read step22_mv = -2.2 mV. Three changed copies of the benches, ``+5*junction_dc`` in place of ``-junction_dc``, a supply current of the wrong sign and the absolute value of the step, each fail their test (``tests/cases/bench_mutations/``).
-* An operating point of the schematic at tt gives the ratio of the two tail currents, k = 2.00178, in the deck of ``test_chopped_gain_against_the_tail_ratio_and_the_divider`` run at commit cc040f2. With Rf/Rg = 49, k (1 + Rf/Rg) is 40.008 dB, against 39.998 dB from the chop bench at tt in the sign-off run. The 0.01 dB between them is the finite loop gain. With the sizes of trial 142 (the sizing datasheet, section 9) the same test in ``.ci/run`` at commit 967f371 read k = 4.00306, and with Rf/Rg = 24 that gives 40.007 dB, against 40.006 dB from ``signoff sim`` of the chop bench at tt.
+* An operating point of the schematic at tt gives the ratio of the two tail currents, k = 2.00178, in the deck of ``test_chopped_gain_against_the_tail_ratio_and_the_divider`` run at commit cc040f2. With Rf/Rg = 49, k (1 + Rf/Rg) is 40.008 dB, against 39.998 dB from the chop bench at tt in the sign-off run of a032dde. The 0.01 dB between them is the finite loop gain. With the sizes of trial 142 (the sizing datasheet, section 9) the same test in ``.ci/run`` at commit 967f371 read k = 4.00306, and with Rf/Rg = 24 that gives 40.007 dB, against 40.006 dB from ``signoff sim`` of the chop bench at tt, and the sign-off run of 8260888 read the same 40.006 dB.
 
-The row step22_polarity holds the output move of the +22 uV step at 1 mV or more at every corner, so that a step that does not move the output fails it. In the sign-off run it is 2.157 mV at ff_hot and 2.199 mV at tt.
+The row step22_polarity holds the output move of the +22 uV step at 1 mV or more at every corner, so that a step that does not move the output fails it. In the sign-off run it is 2.187 mV at ff_hot and 2.200 mV at tt.
 
 5 Settling before the windows
 =============================
@@ -189,14 +193,14 @@ ff_hot   12.84      51.47        8.244
 
 The benches take the size of each output move for the gains, so that a fault that turns the output the wrong way still prints a figure, and step22_polarity judges the sign.
 
-The probe deck ``design/chopamp/study/unit_dropped_probe.sp`` shows what the faulty block does. It runs the chop bench's circuit, with its earlier steps at 75 and 150 us, once chopped and twice with clk held low and the chopper phase set low or high by a 1 kOhm pull on the divider output. It ran at tt, and at ff with -40 degC and 1.98 V but typical res and cap, on the tree of commit a032dde with the patch applied and without it, in run folders outside the repository. With the fault the differential output swings 1.45 to 2.17 V peak to peak in every window of every run, chopped or static, and crosses its window mean 71 to 78 times in 50 us, an oscillation of 0.71 to 0.78 MHz, while the window means stay within 30 mV of zero. Without the fault the chopped output ripples by 1.0 to 1.3 mV, the static output holds still, and every run reads 39.99 to 40.00 dB. ``benches/loop.sp`` on the patched schematic of commit f0a342b, whose schematic sources are those of a032dde, gives a phase margin of -81.6 deg at 2.70 MHz at tt, against 80.6 deg at 182 kHz without the patch, so the static loop is unstable with the fault. The gains that the benches read under the fault are averages of an oscillation that does not lock to the chop period, and their size and sign carry no meaning. The sign-off run of commit 819a25a read 2.7 dB at tt with the earlier windows, this sign-off run reads 24.88 dB, and the probe reads 28.58 dB.
+The probe deck ``design/chopamp/study/unit_dropped_probe.sp`` shows what the faulty block does. It runs the chop bench's circuit, with its earlier steps at 75 and 150 us, once chopped and twice with clk held low and the chopper phase set low or high by a 1 kOhm pull on the divider output. It ran at tt, and at ff with -40 degC and 1.98 V but typical res and cap, on the tree of commit a032dde with the patch applied and without it, in run folders outside the repository. With the fault the differential output swings 1.45 to 2.17 V peak to peak in every window of every run, chopped or static, and crosses its window mean 71 to 78 times in 50 us, an oscillation of 0.71 to 0.78 MHz, while the window means stay within 30 mV of zero. Without the fault the chopped output ripples by 1.0 to 1.3 mV, the static output holds still, and every run reads 39.99 to 40.00 dB. ``benches/loop.sp`` on the patched schematic of commit f0a342b, whose schematic sources are those of a032dde, gives a phase margin of -81.6 deg at 2.70 MHz at tt, against 80.6 deg at 182 kHz without the patch, so the static loop is unstable with the fault. The gains that the benches read under the fault are averages of an oscillation that does not lock to the chop period, and their size and sign carry no meaning. The sign-off run of commit 819a25a read 2.7 dB at tt with the earlier windows, the sign-off run of a032dde 24.88 dB, and the probe reads 28.58 dB.
 
 10 Cost
 =======
 
-One offset sample of the shortened bench at tt (sample 1) took 30.5 s on one thread with KLU, in the solver comparison of section 6. The spec check of the sign-off run took 700 s on 8 cores, and the whole ``.ci/run`` took 20.0 minutes on 8 cores. On 2 cores (``taskset -c 0,1``), ``.ci/run`` on a fresh clone of commit cc040f2, with the same benches, took 53.9 minutes, of which the spec check took 2404 s and the faults 670 s.
+One offset sample of the shortened bench at tt (sample 1) took 30.5 s on one thread with KLU, in the solver comparison of section 6. The spec check of the sign-off run of a032dde took 700 s on 8 cores, and the whole ``.ci/run`` of that commit 20.0 minutes. The spec check of the sign-off run of 8260888 took 709 s and its faults 256 s on 8 cores. On 2 cores (``taskset -c 0,1``), ``.ci/run`` on a fresh clone of commit cc040f2, with the same benches, took 53.9 minutes, of which the spec check took 2404 s and the faults 670 s.
 
 11 Not run
 ==========
 
-Nothing here is after extraction. The chopped benches ran at the four corners only, not at the crossings of the plan. The fault switch_4x was not run with mismatch samples. The settling study ran at tt and ss_hot with ten mismatch samples, not at ff_cold or ff_hot.
+Nothing here is after extraction. The chopped benches ran at the four corners only, not at the crossings of the plan. The fault switch_4x was not run with mismatch samples. The settling study ran at tt and ss_hot with ten mismatch samples, not at ff_cold or ff_hot, and on the first schematic only, not on the sizes of trial 142.

@@ -204,6 +204,25 @@ ff_cold_temp85_vdd1.98    39.951    39.948      38.608      4.37         19.17  
 
 startup_cm_hot is met by 30.8 mV and startup_cm at ff_hot by 29.2 mV.
 
+The first sign-off of the chosen point, in ``.ci/run`` on a fresh clone of commit e2391dc, ended in error because offset sample 32 at ss_hot did not finish within the 30 minutes that ``signoff`` gives a run. Its operating point failed in Newton, in gmin stepping and in source stepping, and the transient operating point that ngspice tries last did not end. The nodes left moving were those of the divider's latches in the clock path, which has two stable states at the operating point. The same deck finished in under 30 s with the divider's output held by ``.ic v(xdut.phase) = 0``, and gave the same offset, -0.186 uV, with phase held at vdd. The chop and offset benches now hold phase so, and the hold is released at the first time point. The start-up bench ramps the supply from 0 V with ``uic`` and needs no hold.
+
+``signoff run signoff/chopamp.toml`` on the tree of commit 8260888, with the hold, met every row on the schematic, and its four faults were caught. The spec group took 709 s and the faults 256 s on 8 cores. The figures that the sizing does not hold are below, and the chopped and start-up figures are those of the table above to the printed digits.
+
+==============================  ===============================  ======================
+row                             worst on the schematic           where
+==============================  ===============================  ======================
+noise                           32.98 nV/rtHz                    ss_hot
+noise_cm_low                    33.17 nV/rtHz                    ss_hot, 0.55 V
+noise_cm_high                   26.64 nV/rtHz                    ss, -40 degC, 0.85 V
+phase_margin                    86.0 deg                         ff_cold
+cm_phase_margin                 72.0 deg                         ff_cold
+offset_corners                  -1.59 to 1.49 uV                 ss_hot
+gain_mismatch_corners           39.75 to 40.35 dB                ss_hot
+psrr, a stretch row             60.44 dB                         ss_hot
+==============================  ===============================  ======================
+
+The offset and gain spreads are mean +- 3 sigma of 40 mismatch samples. The gain comes closest to a limit, 0.15 dB inside 40.5 dB at ss_hot.
+
 10 Checks against signoff
 =========================
 

@@ -235,7 +235,8 @@ def test_each_bench_mutation_fails_its_stand_in_check(patch, case, check, tmp_pa
 # ------------------------------------------------------------------------------
 
 # The chop bench's gain at tt, from `signoff sim signoff/chopamp.toml chop
-# --schematic` on the sizes of trial 142, at commit 967f371.
+# --schematic` on the sizes of trial 142, at commit 967f371. The sign-off run
+# of commit 8260888, with the divider held at the op, read the same.
 CHOPPED_GAIN_TT_DB = 40.006
 
 
