@@ -11,9 +11,9 @@ JALON       := $(PYTHON) -m jalon
 OUT         := build/gds
 SOURCES     := $(wildcard jalon/*.py jalon/*/*.py)
 
-.PHONY: all prims chopamp test clean
+.PHONY: all prims clock chopamp test clean
 
-all: prims chopamp
+all: prims clock chopamp
 
 # ------------------------------------------------------------------------------
 # set-up
@@ -52,6 +52,15 @@ $(OUT)/caparray.gds: $(SOURCES) | $(PYTHON)
 
 $(OUT)/pair_ring.gds: $(OUT)/pair.gds $(SOURCES) | $(PYTHON)
 	$(JALON) prim ring --kind ptap --around $(OUT)/pair.gds -o $(OUT)
+
+# ------------------------------------------------------------------------------
+# clock path cell, drawn from its schematic in the order of its placement file
+# ------------------------------------------------------------------------------
+
+clock: $(OUT)/chopclk.gds
+
+$(OUT)/chopclk.gds: design/chopamp/clock.spice design/chopamp/clock.place $(SOURCES) | $(PYTHON)
+	$(JALON) prim logic --netlist design/chopamp/clock.spice --cell chopclk --order design/chopamp/clock.place -o $(OUT)
 
 # ------------------------------------------------------------------------------
 # chopamp schematic, filled from sizes.toml and joined with the clock path

@@ -4,14 +4,9 @@
 * clock_duty.sp    phase duty, gap, delay and supply current
 * ==============================================================================
 
-* tests/test_clock.py fills $PDK_ROOT, $corner, $clock, $temp, $vdd and $duty
-* and runs one filled deck per case.
-.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice $corner
-.include $clock
-.temp $temp
-
-.param vdd    = $vdd
-.param duty   = $duty
+* signoff supplies the models, vdd, temp and duty, and tests/test_clock.py
+* puts its own header in front.
+.param duty   = 0.5
 .param period = 25u
 .param edge   = 2n
 

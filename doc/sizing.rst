@@ -95,7 +95,7 @@ The first-stage offset at 3 sigma adds in quadrature the differences of pair A, 
 
 The switch criteria take the on-resistance as 1 / gds of the conducting switch group, the junction's source resistance as Vt / 2 uA, the divider's as Rg Rf / (Rg + Rf) from one unit measured in the bench, and the gate capacitance as the cgg of pair A or pair B.
 
-The area estimate adds the generators' footprints. A transistor row grows by one finger pitch a finger, so two drawn pairs of the same device, W and L give each row's fixed part and its area a finger. The divider is drawn as it is. The Miller capacitors are drawn as one common-centroid array of 2 x 4 units, the output quad as it is. CH_in and CH_fb need isolated bodies, which no generator draws yet, so each counts the plan's 1100 um2. The clock path counts 500 um2, what remains of the plan's 2700 um2 for choppers and clock after those two, and routing, rings and pins the plan's 10000 um2.
+The area estimate adds the generators' footprints. A transistor row grows by one finger pitch a finger, so two drawn pairs of the same device, W and L give each row's fixed part and its area a finger. The divider is drawn as it is. The Miller capacitors are drawn as one common-centroid array of 2 x 4 units, the output quad as it is. CH_in and CH_fb need isolated bodies, which no generator draws yet, so each counts the plan's 1100 um2. The clock path counts 2950 um2, the drawn chopclk cell (the clock layout datasheet), and routing, rings and pins the plan's 10000 um2. Both studies of section 8 ran with 500 um2 for the clock path, what remained of the plan's 2700 um2 for choppers and clock after the two quads, so their area figures are 2450 um2 under the present estimate. Trial 142 then estimates 33780 um2 against the specification's 40000 um2.
 
 The phase margin of the first-stage common-mode loop is checked against a second simulation, ``design/chopamp/study/cmfb_ring.py``. It kicks vcmfb with a 20 nA current step at tt in the trial schematic and fits eight damped modes to the first 4 us of the ring-down of vcmfb, resampled every 5 ns, by the matrix pencil method. The ring rides on slower modes of the other loops, which is why its peaks alone are not read. The ringing pair of largest amplitude, a pair whose damping is under 0.707 and whose amplitude is over a twentieth of the largest mode's, is read as the loop's pair of closed-loop poles, and its damping and frequency give the crossing frequency and phase margin of a loop with two poles. A pair damped more would stand for a margin over 65 deg. Run at commit f02d2d5, the two methods gave the figures below, all with the servo of section 6.
 

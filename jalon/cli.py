@@ -56,6 +56,12 @@ def prim_ring(args):
     return write_cell(cell, cell.name, args.output)
 
 
+def prim_logic(args):
+    from .prim import LogicCell
+    cell = LogicCell.from_netlist(args.netlist, args.cell, order=args.order)
+    return write_cell(cell, args.cell, args.output)
+
+
 def write_cell(cell, name, output):
     output = Path(output)
     output.mkdir(parents=True, exist_ok=True)
@@ -204,6 +210,13 @@ def parser():
     ring.add_argument("--name", help="top cell (default: the enclosed cell's name with _ring)")
     ring.add_argument("-o", "--output", default="build")
     ring.set_defaults(run=prim_ring)
+
+    logic = kinds.add_parser("logic", help="logic gates of a transistor netlist in N and P rows")
+    logic.add_argument("--netlist", required=True, help="SPICE file holding the subcircuit")
+    logic.add_argument("--cell", required=True, help="subcircuit to draw, and the top cell's name")
+    logic.add_argument("--order", help="placement order of the devices, with matched nets")
+    logic.add_argument("-o", "--output", default="build")
+    logic.set_defaults(run=prim_logic)
 
     checker = commands.add_parser("check", help="layout check of a GDS")
     checker.add_argument("gds")

@@ -9,9 +9,10 @@ from dataclasses import dataclass
 # layers, from the kit's KLayout layer map (sky130A.lyp)
 # ------------------------------------------------------------------------------
 
-# Markers are texts on the kit's text layer. The kit's DRC deck reads a shape on 81/4 as a
-# standard-cell area with relaxed rules, and Magic moves a text on 81/4 onto the net beneath it,
-# which renames that net in extraction. Nothing is ever drawn on 81/4.
+# Markers are texts on the kit's text layer, with a box there for each logic chain, which Magic
+# reads as a comment layer. The kit's DRC deck reads a shape on 81/4 as a standard-cell area with
+# relaxed rules, and Magic moves a text on 81/4 onto the net beneath it, which renames that net in
+# extraction. Nothing is ever drawn on 81/4.
 
 LAYERS = {
     "nwell":      (64, 20),

@@ -186,8 +186,11 @@ def test_make_draws_nothing_on_stdcell_layer(tmp_path):
             index = layout.find_layer(*LAYERS[name])
             if index is None:
                 continue
-            for shape in layout.top_cell().begin_shapes_rec(index):
-                assert shape.shape().is_text(), f"{path.name}: a shape on {name} {LAYERS[name]}"
+            shapes = [item.shape() for item in layout.top_cell().begin_shapes_rec(index)]
+            # a logic cell marks its chains with boxes beside its logic text
+            logic = name == "marker" and any(s.is_text() and s.text_string == "logic" for s in shapes)
+            for shape in shapes:
+                assert shape.is_text() or (logic and shape.is_box()), f"{path.name}: a shape on {name} {LAYERS[name]}"
 
 
 # ------------------------------------------------------------------------------

@@ -57,6 +57,15 @@ def fill(text, **fields):
     return deck
 
 
+def duty_deck(duty, corner, temp, vdd):
+    header = "\n".join([".lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice $corner", ".include $clock",
+                        ".temp $temp", ".param vdd = $vdd", ""])
+    title, body = DUTY_DECK.read_text().split("\n", 1)
+    assert body.count(".param duty   = 0.5\n") == 1, "the duty bench has no default duty line"
+    body = body.replace(".param duty   = 0.5\n", f".param duty   = {duty}\n")
+    return fill("\n".join([title, header, body]), corner=corner, temp=temp, vdd=vdd)
+
+
 def simulate(deck, folder, names):
     figures = spice.run(deck, folder, names, deck_name="deck")
     return {name: values[-1] for name, values in figures.items()}
@@ -68,7 +77,7 @@ def simulate(deck, folder, names):
 
 @pytest.mark.parametrize("duty", ["0.25", "0.75"])
 def test_phases_at_clk_duty(duty, tmp_path):
-    deck = fill(DUTY_DECK.read_text(), duty=duty, **TT)
+    deck = duty_deck(duty, **TT)
     got = simulate(deck, tmp_path, DUTY_FIGURES)
 
     for name in ("ph1_duty_pct", "ph2_duty_pct", "ph1d_duty_pct", "ph2d_duty_pct"):

@@ -7,6 +7,7 @@ import os
 from .extraction import CheckError, Extraction, read_layout
 from .markers import parse_markers
 from .grid import grid_findings
+from .logic import logic_findings, split_logic
 from .nets import body_findings, port_findings
 from .passives import capacitor_findings, resistor_findings
 from .quad import find_quads, quad_findings, switch_fingers
@@ -30,12 +31,17 @@ def check_gds(path, cell=None, ring=()):
         raise CheckError(f"{os.fspath(path)}: nothing to judge in cell '{top.name}' (no gate, resistor, "
                          f"capacitor, asked ring or quad marker)")
 
+    # Gates on a marked logic chain answer to the port and gate-contact rules alone, and join
+    # no row, matched set or quad.
+    logic, others = split_logic(extraction, gates, markers.logic)
+
     findings = grid_findings(extraction) + port_findings(extraction) + body_findings(extraction)
+    findings += logic_findings(logic)
     if gates or markers.quad:
-        quads = find_quads(gates)
-        findings += dummy_findings(gates, switch_fingers(gates, quads, markers.quad))
-        findings += matched_findings(gates, markers.ratio)
-        findings += quad_findings(extraction, gates, quads, markers.quad)
+        quads = find_quads(others)
+        findings += dummy_findings(others, switch_fingers(others, quads, markers.quad))
+        findings += matched_findings(others, markers.ratio)
+        findings += quad_findings(extraction, others, quads, markers.quad)
     if resistors:
         findings += resistor_findings(resistors, markers)
     if capacitors:

@@ -156,8 +156,12 @@ class Extraction:
     # gates
     # --------------------------------------------------------------------------
 
+    def diffusions(self):
+        # merged diffusion polygons, indexed by Gate.row
+        return list(self.regions["diff"].merged().each())
+
     def gates(self):
-        diffusions = list(self.regions["diff"].merged().each())
+        diffusions = self.diffusions()
         pmos = self.gate & self.regions["nwell"]
         lvt = self.gate & self.regions["lvtn"]
         result = []
@@ -265,13 +269,25 @@ class Extraction:
         substrate = self.taps("ptap") - self.regions["nwell"]
         return not (self.l2n.shapes_of_net(net, self.regions["tap"], True) & substrate).is_empty()
 
-    def markers(self):
+    def marker_shapes(self):
         number, datatype = LAYERS["marker"]
         index = self.layout.find_layer(number, datatype)
         if index is None:
             return []
-        texts = []
-        for shape in self.top.shapes(index).each():
+        return list(self.top.shapes(index).each())
+
+    def markers(self):
+        return sorted(shape.text_string for shape in self.marker_shapes() if shape.is_text())
+
+    def marker_boxes(self):
+        # rectangles, and apart from them the bounding box of every other outline
+        boxes, outlines = [], []
+        for shape in self.marker_shapes():
             if shape.is_text():
-                texts.append(shape.text_string)
-        return sorted(texts)
+                continue
+            polygon = shape.polygon
+            if polygon is not None and polygon.is_box():
+                boxes.append(polygon.bbox())
+            else:
+                outlines.append(shape.bbox())
+        return boxes, outlines

@@ -16,6 +16,7 @@ class Markers:
     ring:     bool = False
     guard:    str = None
     quad:     bool = False
+    logic:    bool = False
 
 
 def ratio_reading(match):
@@ -31,7 +32,7 @@ FORMS = {
 }
 
 # whole texts that set a flag
-FLAGS = {"centroid": "centroid", "dummy ring": "ring", "quad": "quad"}
+FLAGS = {"centroid": "centroid", "dummy ring": "ring", "quad": "quad", "logic": "logic"}
 
 
 def parse_markers(texts):

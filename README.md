@@ -8,7 +8,7 @@ Two commands do the whole set-up. Each creates the virtual environment `.venv` w
 
 | command | what it does |
 |---|---|
-| `make` | builds every example cell's GDS and subcircuit into `build/gds/`, and the chopamp schematic into `build/chopamp/` |
+| `make` | builds every example cell's GDS and subcircuit and the clock path cell chopclk into `build/gds/`, and the chopamp schematic into `build/chopamp/` |
 | `make test` | runs the tests (pytest), or a part of them with `PYTEST_ARGS`, such as `PYTEST_ARGS="-m interpreter"` |
 
 One cell can be drawn on its own, for example the example pair:
@@ -44,7 +44,13 @@ A guard ring goes round the GDS of any cell, with the cell's subcircuit beside i
 .venv/bin/jalon check build/gds/pair.gds --ring pair
 ```
 
-The check reads the GDS alone, from `jalon/check/`, one module a rule family: `extraction` (devices and nets), `rows` (transistor rows), `passives`, `ring`, `quad`, `markers` and `nets`, with `check_gds` as the entry. Nets take their names from the port labels. Each rule below reports a finding that begins with the word in the last column, and `jalon check` exits 1 on any finding.
+A logic cell is drawn from a transistor netlist. The generator puts the N devices in one row and the P devices in another, an N and a P device on one gate net in one poly column, and shares a diffusion strip between neighbours of one width that meet on one net. The channel between the rows holds one met2 track a net, joined to the strips by met1 verticals and to the gates by poly contacts, and a MOS capacitor's gate net keeps both neighbouring tracks free over its span. Rails run on met1 along the bottom (vss) and top (vdd), and every other port leaves on met3 at the top edge. A placement file gives the order of the devices and lines `match NET NET`, which run the shorter track of the two on to the length of the longer. `make clock` draws the clock path this way as `chopclk` (`doc/clock_layout.rst`).
+
+```
+.venv/bin/jalon prim logic --netlist design/chopamp/clock.spice --cell chopclk --order design/chopamp/clock.place -o build/gds
+```
+
+The check reads the GDS alone, from `jalon/check/`, one module a rule family: `extraction` (devices and nets), `rows` (transistor rows), `passives`, `ring`, `quad`, `logic`, `markers` and `nets`, with `check_gds` as the entry. Nets take their names from the port labels. Each rule below reports a finding that begins with the word in the last column, and `jalon check` exits 1 on any finding.
 
 | rule | limit | finding |
 |---|---|---|
@@ -63,10 +69,11 @@ The check reads the GDS alone, from `jalon/check/`, one module a rule family: `e
 | under the `quad` marker, exactly four switches, every switch terminal on a port net | none | `quad:`, `open:` |
 | the four switches of a quad alike in finger count, W and L | 5 nm | `switch:` |
 | each net of a quad pair against the mirror of its twin, segment by segment, met1 and met2 exchanged where the crossing exchanges them, and in total length per layer, via count per cut layer and clock crossings | 5 nm | `crossing:` |
+| under the `logic` marker, a gate contact on every gate of a marked logic chain | none | `floats:` |
 | a ring asked by `guard ring ptap`, `guard ring ntap` or `--ring CELL`: its tap diffusion one shape with one hole and its li and met1 over that diffusion likewise | none | `ring open:` |
 | every gate, resistor body and capm of the asked ring's cell inside its hole | none | `ring missing:` |
 
-The 5 nm limit is one grid step, and a difference of exactly that passes. A group's least offset is its own parity bound where one order of the row puts every group on its own bound, and otherwise the least largest offset of the row, where the groups trade the centre (1:1:1 or 1:1:3). Each rule has a case just past its limit and one at it, and `tests/test_check_mutations.py` applies twelve one-line changes of the check to a copy and shows each caught. A layout with no gate, resistor, capacitor, asked ring or quad marker is an error, as is an unreadable file or marker, and `jalon check` then exits 2. A closed tap alone runs no rule. The generators refuse, with one line naming the rule, every option that can only give a cell their check rejects: pattern AB, whose centroids lie one unit apart, zero dummies, a gate length of an odd number of grid steps, whose edges would fall off the grid, and resistor ratios with no common-centroid order in one row.
+The 5 nm limit is one grid step, and a difference of exactly that passes. A group's least offset is its own parity bound where one order of the row puts every group on its own bound, and otherwise the least largest offset of the row, where the groups trade the centre (1:1:1 or 1:1:3). Each rule has a case just past its limit and one at it, and `tests/test_check_mutations.py` applies twelve one-line changes of the check to a copy and shows each caught. A layout with no gate, resistor, capacitor, asked ring or quad marker is an error, as is an unreadable file or marker, and `jalon check` then exits 2. A closed tap alone runs no rule. A cell of logic gates carries the text `logic` on the marker layer and, for each diffusion chain of logic gates, a box on that layer equal to the bounding box of the chain's merged diffusion to within one database unit. The gates of a marked chain are held to the port rules and to a gate contact, and join no row, matched group or quad, while every other gate of the cell is judged as usual. A box without the text, the text without a box, a box on no diffusion and, beside the text, any other shape than a box on that layer are errors. Without the text, shapes other than boxes on that layer are taken for the kit's own drawings, such as its arrows, and are not read. The generators refuse, with one line naming the rule, every option that can only give a cell their check rejects: pattern AB, whose centroids lie one unit apart, zero dummies, a gate length of an odd number of grid steps, whose edges would fall off the grid, and resistor ratios with no common-centroid order in one row.
 
 `jalon sensor` prints the junction signal for one percent of soil water, computed from Table I of the reference paper on the soil-moisture interface by the method of section 1 of the plan, beside the paper's 22 uV.
 
@@ -82,7 +89,7 @@ The command writes `build/size/chopamp/`: `trials.csv` with every trial's sizes,
 
 ## 2 Tools the project needs
 
-The project needs the machine's `signoff` command, with Magic, Netgen, KLayout, ngspice and the sky130A kit under `PDK_ROOT`. `signoff run signoff/prims.toml` signs off the example cells, and `signoff run signoff/chopamp.toml` the block, which has no layout yet and is held to its rows on the schematic. Only a run whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that every failure stands in `signoff/pending`.
+The project needs the machine's `signoff` command, with Magic, Netgen, KLayout, ngspice and the sky130A kit under `PDK_ROOT`. `signoff run signoff/prims.toml` signs off the example cells, `signoff run signoff/chopclk.toml` the clock path cell with its clock duty bench after extraction, and `signoff run signoff/chopamp.toml` the block, which has no layout yet and is held to its rows on the schematic. Only a run whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that every failure stands in `signoff/pending`.
 
 `.ci/run` runs the set-up, the build, the tests and every sign-off configuration, then prints `signoff/pending`. It runs the whole suite in `.venv` with the default `python3`. It then runs the tests that depend on the interpreter (install, import, the command line and the GDS reader, marked `interpreter`) in `.venv-debian` with the machine's Debian `/usr/bin/python3`, installing that Python's venv and pip with apt-get when they are missing.
 
