@@ -4,9 +4,9 @@
 * clock_duty.sp    phase duty, gap, delay and supply current
 * ==============================================================================
 
-* signoff supplies the models, vdd, temp and duty, and tests/test_clock.py
-* puts its own header in front.
-.param duty   = 0.5
+* signoff supplies the models, vdd, temp and the clk duty, and tests/test_clock.py
+* puts its own header in front. The deck sets no duty of its own, since its
+* .param would come after the supplied one and win.
 .param period = 25u
 .param edge   = 2n
 

@@ -59,10 +59,9 @@ def fill(text, **fields):
 
 def duty_deck(duty, corner, temp, vdd):
     header = "\n".join([".lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice $corner", ".include $clock",
-                        ".temp $temp", ".param vdd = $vdd", ""])
+                        ".temp $temp", ".param vdd = $vdd", f".param duty = {duty}", ""])
     title, body = DUTY_DECK.read_text().split("\n", 1)
-    assert body.count(".param duty   = 0.5\n") == 1, "the duty bench has no default duty line"
-    body = body.replace(".param duty   = 0.5\n", f".param duty   = {duty}\n")
+    assert ".param duty" not in body, "the duty bench sets a duty of its own"
     return fill("\n".join([title, header, body]), corner=corner, temp=temp, vdd=vdd)
 
 
