@@ -14,12 +14,18 @@
 Vdd vdd 0 {vdd}
 Vclk clk 0 pulse(0 {vdd} 1u {edge} {edge} {duty * period - edge} {period})
 
-* loads: chopper gates on ph1 and ph2, CH_out gates on ph1d and ph2d
 Xdut vdd 0 clk phase ph1 ph2 ph1d ph2d chopclk
-Cph1  ph1  0 100f
-Cph2  ph2  0 100f
-Cph1d ph1d 0 20f
-Cph2d ph2d 0 20f
+
+* switch loads of the block at the sizes of sizes.toml
+* Each of ph1 and ph2 drives two switches of CH_in and two of CH_fb, 16 fingers
+* of 5/0.15 um, and each of ph1d and ph2d two switches of CH_out, 2 fingers of
+* 2/0.15 um. Their channels sit at the input common mode, and the CH_out bodies
+* on vss. tests/test_clock.py holds these lines to sizes.toml.
+Vcm cm 0 0.6
+xload_ph1  cm ph1  cm cm sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 m=16
+xload_ph2  cm ph2  cm cm sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 m=16
+xload_ph1d cm ph1d cm 0  sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 m=2
+xload_ph2d cm ph2d cm 0  sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 m=2
 
 .nodeset v(phase) = {vdd}
 

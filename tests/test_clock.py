@@ -160,3 +160,25 @@ def test_nodeset_on_phase_chooses_the_state(tmp_path):
             assert level(case, "master") == (phase if clk == "high" else not phase)
             states[start] = (level(case, "ph1"), level(case, "ph2"))
         assert states["zero"] != states["vdd"]
+
+
+# ------------------------------------------------------------------------------
+# switch loads of the duty bench against the block's sizes
+# ------------------------------------------------------------------------------
+
+def test_duty_bench_loads_are_the_switches_of_the_block():
+    import tomllib
+    sizes = tomllib.loads((ROOT / "design" / "chopamp" / "sizes.toml").read_text())
+    loads = {}
+    for line in DUTY_DECK.read_text().splitlines():
+        fields = line.split()
+        if fields and fields[0].startswith("xload_"):
+            params = dict(item.split("=") for item in fields[6:])
+            loads[fields[2]] = (fields[5], float(params["W"]), float(params["L"]), int(params["m"]))
+
+    # two switches of CH_in and two of CH_fb on each of ph1 and ph2, two of CH_out on ph1d and ph2d
+    switch = "sky130_fd_pr__nfet_01v8_lvt"
+    chopper, output = sizes["ch_in"], sizes["ch_out"]
+    for phase in ("ph1", "ph2"):
+        assert loads[phase] == (switch, chopper["w"], chopper["l"], 4 * chopper["fingers"])
+        assert loads[phase + "d"] == (switch, output["w"], output["l"], 2 * output["fingers"])
