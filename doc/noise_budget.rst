@@ -106,7 +106,23 @@ Pair A, pair B, the folding sources and the total lie 6 % to 10 % under the plan
 * Divider, 27 % under at tt and 21 % at ss_hot. The divider unit is a res_high_po of 2/32 um at 5.40 kOhm at tt and 6.31 kOhm at ss_hot, so Rg//Rf is 5.29 kOhm and 6.18 kOhm per side against the plan's 9.8 kOhm.
 * Not in the plan, 0.61 nV/rtHz at tt and 0.76 nV/rtHz at ss_hot. The PMOS cascodes (0.59 and 0.74) and the second stage make up this row, and neither was in the plan's table.
 
-5 Not run
+5 The model's channel noise factor
+=================================
+
+The hand figures of the plan take the channel noise of a pair device as 4kT gm times 2/3 n. The kit's model (tnoimod = 1) gives more. ``design/chopamp/study/finger_noise.py`` takes the operating point of pair A's first finger in the schematic of ``sizes.toml`` at tt and ss_hot, sets one lone finger of nfet_01v8_lvt to the same gate, drain and source voltages, and reads its drain current noise at 100 MHz, above its flicker corner, through a current-controlled source. It runs the finger of the present sizes, 4.2/1.8 um, and the 4.8/1.5 um finger of the first sizes at the same voltages. The run ``build/study/finger_noise/20261223-225156`` at commit c402a24 gave the figures below.
+
+=========  ==========  =======  =======  =============  =====  ==========
+condition  finger      id (uA)  gm (uS)  Sid / 4kT gm   n      2/3 n
+=========  ==========  =======  =======  =============  =====  ==========
+tt         4.2/1.8 um  0.2886   6.907    1.280          1.62   1.08
+tt         4.8/1.5 um  0.3651   8.781    1.267
+ss_hot     4.2/1.8 um  0.2877   6.045    1.336          1.54   1.03
+ss_hot     4.8/1.5 um  0.3659   7.691    1.320
+=========  ==========  =======  =======  =============  =====  ==========
+
+n is Id / (gm Vt) of the schematic's finger. The model's factor is 1.27 to 1.34, 19 % over 2/3 n at tt and 30 % at ss_hot in power, so a hand budget with the textbook factor reads the pairs 8 % to 12 % low in nV/rtHz. Hand checks of the pairs' noise take the model's own factor from this table.
+
+6 Not run
 =========
 
 The table holds the ph1 case only. With the stand-in clock the noise testbench also runs one phase twice, so the ph2 case, in which the other two switches of each quad conduct, was not run. The study did not run ff_cold, the crossings, or the input common-mode edges of the noise_cm_low and noise_cm_high rows. It did not run mismatch or extraction, so the CMFB, servo, bias and tail terms carry no differential share. The chopped noise and its folding to baseband belong to the chopped noise study and were not run here. The noise of the junction source is not in the table.
