@@ -82,10 +82,34 @@ def test_worst_error_just_past_the_limit_fails_in_either_order():
 # the source alone against .noise
 # ------------------------------------------------------------------------------
 
-def test_trnoise_source_follows_the_noise_spectrum(tmp_path):
+def test_source_sequence_follows_the_noise_spectrum():
     trnoise = study()
-    fields = trnoise.read_source()
-    ratios, segments = trnoise.run_check(tmp_path, fields)
+    ratios, segments = trnoise.run_check(trnoise.read_source())
     assert len(ratios) == trnoise.CHECK_BANDS and segments > 900
     assert ratios[0][0] < 2e3 and ratios[-1][0] > 50e3
     assert trnoise.passes(ratios), ratios
+
+
+def test_one_seed_gives_one_sequence_and_another_seed_another():
+    trnoise = study()
+    fields = trnoise.read_source()
+    _, first = trnoise.sequence(fields, 1e-4, 7)
+    _, again = trnoise.sequence(fields, 1e-4, 7)
+    _, other = trnoise.sequence(fields, 1e-4, 8)
+    assert numpy.array_equal(first, again)
+    assert not numpy.allclose(first, other)
+
+
+def test_a_source_twice_as_strong_fails_the_check():
+    trnoise = study()
+    fields = dict(trnoise.read_source())
+    fields["na"] *= math.sqrt(2)
+    fields["namp"] *= math.sqrt(2)
+    ratios, _ = trnoise.run_check(fields, duration=0.2)
+    assert not trnoise.passes(ratios)
+    assert all(ratio > 1.5 for _, ratio, _ in ratios)
+
+
+def test_ngspice_gives_back_the_sequence(tmp_path):
+    trnoise = study()
+    assert trnoise.run_passthrough(tmp_path, trnoise.read_source()) < 1e-6

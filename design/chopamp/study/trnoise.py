@@ -26,8 +26,7 @@ FIT_BAND    = (1.0, 100e3)
 CHECK_BAND  = (1e3, 100e3)
 CHECK_LIMIT = 0.10
 STEP        = 200e-9       # trnoise sample time
-CHECK_TIME  = 0.25         # seconds of the source alone, in each run
-CHECK_SEEDS = (7, 8, 9, 10)
+CHECK_TIME  = 1.0          # seconds of the source's sequence
 CHECK_BANDS = 5
 SEGMENT     = 2e-3         # Welch segment of the check
 CHOP_HZ     = 20e3
@@ -215,21 +214,71 @@ def write_source(found, frequencies, densities, path=SOURCE):
 # check of the source alone
 # ------------------------------------------------------------------------------
 
-CHECK_DECK = """\
-* trnoise check: the source alone into a resistor
+# ------------------------------------------------------------------------------
+# the source's sequence
+# ------------------------------------------------------------------------------
 
-Vn n 0 dc 0 trnoise({na:.6e} {nt:.3e} {alpha:.3f} {namp:.6e})
+# ngspice 45 here gives a trnoise source a new random sequence on every run,
+# whatever rndseed, setseed or option seed say. The runs therefore take the
+# sequence that trnoise would draw, white samples of rms na every nt plus a
+# Kasdin 1/f^alpha sequence of deviation namp, from numpy with a fixed seed, and
+# feed it through a PWL source, which puts a breakpoint on every sample as
+# trnoise does.
+
+def sequence(fields, duration, seed):
+    import numpy
+    count = int(round(duration / fields["nt"])) + 1
+    generator = numpy.random.default_rng(seed)
+    white = generator.normal(0.0, fields["na"], count)
+    coefficients = numpy.empty(count)
+    coefficients[0] = 1.0
+    half = fields["alpha"] / 2
+    for index in range(1, count):
+        coefficients[index] = coefficients[index - 1] * (half + index - 1) / index
+    drive = generator.normal(0.0, fields["namp"], count)
+    length = 1 << (2 * count - 1).bit_length()
+    flicker = numpy.fft.irfft(numpy.fft.rfft(coefficients, length) * numpy.fft.rfft(drive, length), length)[:count]
+    times = numpy.arange(count) * fields["nt"]
+    return times, white + flicker
+
+
+def write_source_line(path, name, plus, minus, times, values, per_line=40):
+    lines = [f"{name} {plus} {minus} pwl("]
+    pairs = [f"{t:.9e} {v:.9e}" for t, v in zip(times, values)]
+    for start in range(0, len(pairs), per_line):
+        lines.append("+ " + " ".join(pairs[start:start + per_line]))
+    lines.append("+ )")
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+PASS_DECK = """\
+* trnoise pass-through: the source's sequence through a PWL source
+
+.include source.spice
 Rn n 0 1k
 
 .control
-set rndseed = {seed}
-tran {nt:.3e} {duration:g}
+tran {nt:.3e} {duration:g} 0 {nt:.3e}
 linearize v(n)
-wrdata source.txt v(n)
-echo "check_runs = 1"
+wrdata through.txt v(n)
+echo "pass_runs = 1"
 .endc
 .end
 """
+
+
+def run_passthrough(folder, fields, duration=2e-3, seed=SEED):
+    # ngspice must give back the sequence at its own sample times
+    import numpy
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    times, values = sequence(fields, duration, seed)
+    write_source_line(folder / "source.spice", "vsource", "n", "0", times, values)
+    spice.run(PASS_DECK.format(nt=fields["nt"], duration=duration), folder, ["pass_runs"], deck_name="through",
+              timeout=300)
+    got_times, got = read_columns(folder / "through.txt")
+    expected = numpy.interp(got_times, times, values)
+    return float(numpy.max(numpy.abs(got - expected)) / numpy.std(values))
 
 
 def welch(samples, step, segment):
@@ -276,32 +325,16 @@ def bands(frequencies, density, target, band, count=10):
     return ratios
 
 
-def run_check(folder, fields, duration=CHECK_TIME, seeds=CHECK_SEEDS, workers=len(CHECK_SEEDS)):
-    # Welch spectra of runs with several seeds, side by side, averaged into bands
-    import numpy
-    jobs = []
-    for seed in seeds:
-        deck = CHECK_DECK.format(duration=duration, seed=seed, na=fields["na"], nt=fields["nt"],
-                                 alpha=fields["alpha"], namp=fields["namp"])
-        jobs.append((deck, Path(folder) / f"seed_{seed}", ["check_runs"]))
-    results = spice.run_all(jobs, workers, deck_name="check", timeout=600)
-    spectra, segments = [], 0
-    for (_, run_folder, _), result in zip(jobs, results):
-        if isinstance(result, Exception):
-            raise StudyError(str(result))
-        times, values = read_columns(run_folder / "source.txt")
-        step = float(times[1] - times[0])
-        if abs(step / fields["nt"] - 1) > 1e-3:
-            raise StudyError(f"the linearized step {step:g} s is not the source's {fields['nt']:g} s")
-        frequencies, density, count = welch(values, step, SEGMENT)
-        spectra.append(density)
-        segments += count
+def run_check(fields, duration=CHECK_TIME, seed=SEED):
+    # Welch spectrum of the source's sequence, in bands against the .noise spectrum
+    _, values = sequence(fields, duration, seed)
+    frequencies, density, segments = welch(values, fields["nt"], SEGMENT)
     points = fields["spectrum"]
 
     def target(f):
         return interpolate([p for p, _ in points], [d for _, d in points], f)
 
-    return bands(frequencies, numpy.mean(spectra, axis=0), target, CHECK_BAND, count=CHECK_BANDS), segments
+    return bands(frequencies, density, target, CHECK_BAND, count=CHECK_BANDS), segments
 
 
 def passes(ratios, limit=CHECK_LIMIT):
@@ -343,7 +376,6 @@ Cn outn 0 2p
 .options klu
 
 .control
-set rndseed = {seed}
 tran {nt:.3e} {stop:.6e} 0 {nt:.3e}
 let out = v(outp) - v(outn)
 linearize out
@@ -354,19 +386,17 @@ echo "chopped_runs = 1"
 """
 
 
-def study_schematic(folder, fields):
+def study_schematic(folder):
     # the schematic with the source in series between CH_in and pair A's gate
     text = schematic(folder).read_text()
     lines, placed = [], 0
     for line in text.splitlines():
-        fields_of_line = line.split()
-        if fields_of_line[:1] == ["xchin"]:
-            if fields_of_line[3] != "gap":
+        words = line.split()
+        if words[:1] == ["xchin"]:
+            if words[3] != "gap":
                 raise StudyError(f"CH_in does not drive gap: {line}")
-            fields_of_line[3] = "gap_switch"
-            lines.append(" ".join(fields_of_line))
-            lines.append(f"vtrn gap gap_switch dc 0 trnoise({fields['na']:.6e} {fields['nt']:.3e} "
-                         f"{fields['alpha']:.3f} {fields['namp']:.6e})")
+            words[3] = "gap_switch"
+            lines += [" ".join(words), ".include source.spice"]
             placed += 1
             continue
         lines.append(line)
@@ -377,9 +407,11 @@ def study_schematic(folder, fields):
 
 def run_chopped(folder, fields, periods=PERIODS, seed=SEED):
     folder.mkdir(parents=True, exist_ok=True)
-    study_schematic(folder, fields)
+    study_schematic(folder)
     stop = SETTLE + periods / CHOP_HZ
-    deck = CHOPPED_DECK.format(kit=spice.kit_folder() / "sky130.lib.spice", seed=seed, nt=fields["nt"], stop=stop)
+    times, values = sequence(fields, stop, seed)
+    write_source_line(folder / "source.spice", "vsource", "gap", "gap_switch", times, values)
+    deck = CHOPPED_DECK.format(kit=spice.kit_folder() / "sky130.lib.spice", nt=fields["nt"], stop=stop)
     spice.run(deck, folder, ["chopped_runs"], deck_name="chopped", settings=["set ngbehavior=hsa"])
 
 
@@ -451,9 +483,11 @@ def main(argv=None):
                   f"{found['harmonics']} odd harmonics")
         else:
             fields = read_source()
-            ratios, segments = run_check(folder, fields)
+            ratios, segments = run_check(fields)
             for centre, ratio, bins in ratios:
                 print(f"{centre:10.0f} Hz  measured / target {ratio:.4f}  ({bins} bins, {segments} segments)")
+            drift = run_passthrough(folder, fields)
+            print(f"PWL source against the sequence: largest difference {drift:.2e} of its rms")
             worst = max(abs(ratio - 1) for _, ratio, _ in ratios)
             print(f"worst {100 * worst:.1f} % against {100 * CHECK_LIMIT:.0f} %")
             if not passes(ratios):

@@ -77,7 +77,7 @@ The 5 nm limit is one grid step, and a difference of exactly that passes. A grou
 
 `jalon sensor` prints the junction signal for one percent of soil water, computed from Table I of the reference paper on the soil-moisture interface by the method of section 1 of the plan, beside the paper's 22 uV.
 
-The chopamp schematic is `design/chopamp/chopamp.spice`, a template whose sizes come from `design/chopamp/sizes.toml`. `make chopamp` fills it, writes each finger as its own device line, and appends the clock path of `design/chopamp/clock.spice`. The static testbenches are `benches/noise.sp`, `benches/loop.sp`, `benches/psrr.sp` and `benches/startup.sp`. The chopped testbenches are `benches/chop.sp` (gain at a 22 uV and a 1 mV step, supply current) and `benches/offset.sp` (residual offset over each sample's own gain, 40 mismatch samples at each of tt, ss_hot, ff_cold and ff_hot). The locked rows offset and gain_mismatch name no corners, and `signoff` runs the samples of such a row at tt alone, so the project rows offset_corners and gain_mismatch_corners hold the same limits at every corner. Each window of both benches spans one chop period, two clk periods, and its average is the integral of the output over the window divided by its length, because `meas avg` does not interpolate at the window's ends. Each window starts 12.5 us after the start or the step before it, the settling that the study in `doc/chopped.rst` found enough. Both benches count the ph1 edges inside their windows, so that a stopped clock fails its row. Both hold the divider output phase through `.ic` while the operating point is found, because the divider's latches have two stable states there. Every deck runs ngspice's KLU solver except `benches/noise.sp`, whose noise figures KLU leaves empty. `signoff sim signoff/chopamp.toml BENCH --schematic` runs one bench at every corner. The chopped figures are in `doc/chopped.rst`. The studies behind the sizes are in `design/chopamp/study/` and their records in `doc/`.
+The chopamp schematic is `design/chopamp/chopamp.spice`, a template whose sizes come from `design/chopamp/sizes.toml`. `make chopamp` fills it, writes each finger as its own device line, and appends the clock path of `design/chopamp/clock.spice`. The static testbenches are `benches/noise.sp`, `benches/loop.sp`, `benches/psrr.sp` and `benches/startup.sp`. The chopped testbenches are `benches/chop.sp` (gain at a 22 uV and a 1 mV step, supply current) and `benches/offset.sp` (residual offset over each sample's own gain, 40 mismatch samples at each of tt, ss_hot, ff_cold and ff_hot). The locked rows offset and gain_mismatch name no corners, and `signoff` runs the samples of such a row at tt alone, so the project rows offset_corners and gain_mismatch_corners hold the same limits at every corner. Each window of both benches spans one chop period, two clk periods, and its average is the integral of the output over the window divided by its length, because `meas avg` does not interpolate at the window's ends. Each window starts 12.5 us after the start or the step before it, the settling that the study in `doc/chopped.rst` found enough. Both benches count the ph1 edges inside their windows, so that a stopped clock fails its row. Both hold the divider output phase through `.ic` while the operating point is found, because the divider's latches have two stable states there. `benches/lfnoise.sp` runs the static spectra of both chopper phases, and its post script `benches/lfnoise.py` folds the chopped sources to baseband for the stretch row lf_noise (`doc/noise_study.rst`). Every deck runs ngspice's KLU solver except `benches/noise.sp`, whose noise figures KLU leaves empty. `signoff sim signoff/chopamp.toml BENCH --schematic` runs one bench at every corner. The chopped figures are in `doc/chopped.rst`. The studies behind the sizes are in `design/chopamp/study/` and their records in `doc/`.
 
 `jalon size chopamp` sizes the block. It draws trial sizes for the design variables of `design/chopamp/space.toml` with Optuna's seeded TPE sampler, fills the schematic with each trial's sizes, and runs `benches/size_trial.sp` at the four corners, at the conditions of the locked rows that have their own, and at the crossings of the space file, one ngspice thread a condition, side by side on the usable cores. The objective is the worst input noise at 20 kHz. Every row that these runs give, the static gain, the DC loop gain, the phase margin of the first-stage common-mode loop, the saturation margin of the listed devices, the switch criteria, sigma(k), the first-stage offset and the area estimate are constraints. Trials run one after another, so a seed gives one study. `--pareto` then runs pymoo's NSGA-II on noise, current and area with the same trial count.
 
