@@ -113,3 +113,30 @@ def test_a_source_twice_as_strong_fails_the_check():
 def test_ngspice_gives_back_the_sequence(tmp_path):
     trnoise = study()
     assert trnoise.run_passthrough(tmp_path, trnoise.read_source()) < 1e-6
+
+
+# ------------------------------------------------------------------------------
+# analysis of a chopped record
+# ------------------------------------------------------------------------------
+
+def test_analysis_reads_a_known_white_record_back(tmp_path):
+    # a white output of known density over a gain of 40 dB, after the settling time
+    trnoise = study()
+    fields = trnoise.read_source()
+    step, density = fields["nt"], 25e-9 ** 2
+    times = numpy.arange(0, trnoise.SETTLE + 15e-3, step)
+    values = numpy.random.default_rng(3).normal(0, 100 * math.sqrt(density / (2 * step)), len(times))
+    numpy.savetxt(tmp_path / "record.txt", numpy.column_stack([times, values]))
+    found = trnoise.analyse(tmp_path, fields, 40.0)
+    assert found["density"] == pytest.approx(density, rel=3 * found["spread"] / found["density"])
+    assert 0.05 < found["spread"] / found["density"] < 0.2
+    assert math.sqrt(found["predicted"]) == pytest.approx(27.44e-9, rel=0.01)
+
+
+def test_analysis_fails_on_a_record_of_another_step(tmp_path):
+    trnoise = study()
+    fields = trnoise.read_source()
+    times = numpy.arange(0, 16e-3, 1e-6)
+    numpy.savetxt(tmp_path / "record.txt", numpy.column_stack([times, numpy.zeros(len(times))]))
+    with pytest.raises(trnoise.StudyError, match="not the source's"):
+        trnoise.analyse(tmp_path, fields, 40.0)

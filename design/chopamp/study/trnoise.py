@@ -349,7 +349,6 @@ def passes(ratios, limit=CHECK_LIMIT):
 # ------------------------------------------------------------------------------
 
 SETTLE   = 0.5e-3     # run before the record, for the loops to settle
-RESAMPLE = 1e-6       # output step of the record
 WINDOW   = 2e-3       # Welch segment of the record
 BASEBAND = (500.0, 5e3)
 
@@ -422,8 +421,9 @@ def analyse(folder, fields, gain_db):
     keep = times >= SETTLE
     times, out = times[keep], out[keep]
     step = float(times[1] - times[0])
-    values = numpy.interp(numpy.arange(times[0], times[-1], RESAMPLE), times, out)
-    frequencies, density, segments = welch(values, RESAMPLE, WINDOW)
+    if abs(step / fields["nt"] - 1) > 1e-3:
+        raise StudyError(f"the record's step {step:g} s is not the source's {fields['nt']:g} s")
+    frequencies, density, segments = welch(out, step, WINDOW)
     chosen = (frequencies >= BASEBAND[0]) & (frequencies <= BASEBAND[1])
     gain = 10 ** (gain_db / 20)
     referred = density[chosen] / gain ** 2
