@@ -60,9 +60,22 @@ An ngspice trnoise source with these four figures was run alone into a resistor 
 4 Chopped transient
 ===================
 
-The study netlist is the schematic with the source in series between CH_in's output and pair A's gate, inside the chopped domain. It runs the chop bench's circuit at tt with the junctions alone at the input, for 0.5 ms of settling and 300 chop periods, on one thread, with the sequence of seed 7.
+The study netlist is the schematic with the source in series between CH_in's output and pair A's gate, inside the chopped domain. It runs the chop bench's circuit at tt with the junctions alone at the input, for 0.5 ms of settling and 300 chop periods, on one thread, with the sequence of seed 7. The transient holds no device noise, so the record shows how the choppers move the first stage's own noise and nothing else. ``trnoise.py analyse`` takes the differential output after the settling at the run's own 200 ns step, divides it by the chopped gain at tt, 40.006 dB from the chop bench, and averages a Welch spectrum of 2 ms Hann segments from 500 Hz to 5 kHz, under the chop frequency and above the lowest frequency that 15 ms of record resolve. The spread is the standard error of that band mean over the 7 whole segments that do not overlap.
+
+The run ``build/study/trnoise/20261223-225619`` was made with the tree of commit 2141d82 and took 3998 s on one core, and ``trnoise.py analyse`` at commit a16e5b1 and after read it. The two results are below, both at the input and for the chopped sources alone.
+
+==============================  ===========================  ==============================
+method                          baseband density (nV/rtHz)   0.1 to 10 Hz (uVrms)
+==============================  ===========================  ==============================
+chopped transient               29.26 +- 3.28                0.0921 +- 0.0103
+folding of the same spectrum    27.44                        0.0863
+==============================  ===========================  ==============================
+
+The transient gives no frequency under 67 Hz, so its 0.1 to 10 Hz figure takes its baseband density as flat down to 0.1 Hz, which the folding supports, since the chopped 1/f noise sits about the chop frequency. The two methods differ by 1.82 nV/rtHz, 0.55 times the transient's spread. With the unmoved sources of section 2, 4.07 nV/rtHz at tt, added in power, the transient gives 29.54 nV/rtHz against the 27.74 nV/rtHz of the lfnoise bench.
+
+The first reading of this record, by the version of ``analyse`` in the run's own tree, resampled the output to 1 us and counted the spread from the number of overlapping segments and bins. It gave 29.55 +- 1.72 nV/rtHz, which put the folding 1.2 spreads away. Band means of segments that do not overlap scattered far more than that count allows, because neighbouring bins of a Hann window and half-overlapping segments are correlated. Read the same way with segments of 1, 2 and 5 ms and bands from 500 Hz to 5 kHz, 1 to 8 kHz and 2 to 10 kHz, the record gave 27.8 to 33.1 nV/rtHz with standard errors of 0.7 to 3.4 nV/rtHz, so the spread is now taken from the scatter of whole segments.
 
 5 Not run
 =========
 
-The folding and the transient run on the schematic alone. The transient ran at tt alone and with one seed. The junctions' own noise is not in the ideal-source figures.
+The folding and the transient run on the schematic alone. The transient ran at tt alone and with one seed, and its record of 300 chop periods leaves a spread of 11 % on the density. The runs with ngspice's own trnoise source could not be repeated, so they are not part of the result. The junctions' own noise is not in the ideal-source figures.

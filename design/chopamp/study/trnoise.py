@@ -423,19 +423,30 @@ def analyse(folder, fields, gain_db):
     step = float(times[1] - times[0])
     if abs(step / fields["nt"] - 1) > 1e-3:
         raise StudyError(f"the record's step {step:g} s is not the source's {fields['nt']:g} s")
-    frequencies, density, segments = welch(out, step, WINDOW)
+    frequencies, density, _ = welch(out, step, WINDOW)
     chosen = (frequencies >= BASEBAND[0]) & (frequencies <= BASEBAND[1])
     gain = 10 ** (gain_db / 20)
     referred = density[chosen] / gain ** 2
     mean = float(numpy.mean(referred))
 
-    # Each Welch bin of half-overlapping Hann segments has a relative spread near
-    # 1 / sqrt(segments / 1.9); the band mean divides it by the root of its bins.
-    spread = mean / math.sqrt(segments / 1.9) / math.sqrt(int(chosen.sum()))
+    # The spread is the standard error of the band means of segments that do not
+    # overlap, because neighbouring bins of a Hann window and overlapping segments
+    # are correlated, and a spread counted from their number comes out too small.
+    length = int(round(WINDOW / step))
+    window = numpy.hanning(length)
+    scale = 1.0 / (numpy.sum(window ** 2) / step)
+    means = []
+    for start in range(0, len(out) - length + 1, length):
+        piece = (out[start:start + length] - out[start:start + length].mean()) * window
+        spectrum = 2 * scale * numpy.abs(numpy.fft.rfft(piece)) ** 2
+        means.append(float(numpy.mean(spectrum[chosen])) / gain ** 2)
+    if len(means) < 3:
+        raise StudyError(f"the record holds {len(means)} whole segments, fewer than three")
+    spread = float(numpy.std(means, ddof=1) / math.sqrt(len(means)))
     points = fields["spectrum"]
     harmonics = int((points[-1][0] / CHOP_HZ + 1) // 2)
     predicted = folded([p for p, _ in points], [d for _, d in points], CHOP_HZ, harmonics)
-    return {"density": mean, "spread": spread, "predicted": predicted, "segments": segments,
+    return {"density": mean, "spread": spread, "predicted": predicted, "segments": len(means),
             "bins": int(chosen.sum()), "step": step, "harmonics": harmonics,
             "record": float(times[-1] - times[0])}
 
@@ -475,7 +486,7 @@ def main(argv=None):
             density, spread = math.sqrt(found["density"]), found["spread"] / (2 * math.sqrt(found["density"]))
             band = math.sqrt(BAND_WIDTH)
             print(f"baseband {1e9 * density:.2f} +- {1e9 * spread:.2f} nV/rtHz at the input from "
-                  f"{BASEBAND[0]:g} to {BASEBAND[1]:g} Hz, {found['bins']} bins, {found['segments']} segments, "
+                  f"{BASEBAND[0]:g} to {BASEBAND[1]:g} Hz, {found['bins']} bins, spread from {found['segments']} whole segments, "
                   f"{1e3 * found['record']:.2f} ms of record")
             print(f"0.1 to 10 Hz {1e6 * density * band:.4f} +- {1e6 * spread * band:.4f} uVrms, "
                   f"taking the baseband density as flat")
