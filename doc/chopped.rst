@@ -198,7 +198,7 @@ The probe deck ``design/chopamp/study/unit_dropped_probe.sp`` shows what the fau
 10 Cost
 =======
 
-One offset sample of the shortened bench at tt (sample 1) took 30.5 s on one thread with KLU, in the solver comparison of section 6. The spec check of the sign-off run of a032dde took 700 s on 8 cores, and the whole ``.ci/run`` of that commit 20.0 minutes. The spec check of the sign-off run of 8260888 took 709 s and its faults 256 s on 8 cores. On 2 cores (``taskset -c 0,1``), ``.ci/run`` on a fresh clone of commit cc040f2, with the same benches, took 53.9 minutes, of which the spec check took 2404 s and the faults 670 s.
+One offset sample of the shortened bench at tt (sample 1) took 30.5 s on one thread with KLU, in the solver comparison of section 6. The spec check of the sign-off run of a032dde took 700 s on 8 cores, and the whole ``.ci/run`` of that commit 20.0 minutes. The spec check of the sign-off run of 8260888 took 709 s and its faults 256 s on 8 cores. On 2 cores (``taskset -c 0,1``), ``.ci/run`` on a fresh clone of commit cc040f2, with the same benches, took 53.9 minutes, of which the spec check took 2404 s and the faults 670 s. On 2 cores at commit a16e5b1, with the chopclk sign-off and the lfnoise bench added, ``.ci/run`` on a fresh clone with an empty HOME took 3462 s (57.7 minutes), of which the chopamp spec check took 2491 s and its faults 537 s, while another CI run used the other six cores.
 
 11 Not run
 ==========
