@@ -20,12 +20,44 @@ Xdut vdd 0 clk phase ph1 ph2 ph1d ph2d chopclk
 * Each of ph1 and ph2 drives two switches of CH_in and two of CH_fb, 16 fingers
 * of 5/0.15 um, and each of ph1d and ph2d two switches of CH_out, 2 fingers of
 * 2/0.15 um. Their channels sit at the input common mode, and the CH_out bodies
-* on vss. tests/test_clock.py holds these lines to sizes.toml.
+* on vss, one instance a finger. tests/test_clock.py holds these lines to sizes.toml.
 Vcm cm 0 0.6
-xload_ph1  cm ph1  cm cm sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 m=16
-xload_ph2  cm ph2  cm cm sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 m=16
-xload_ph1d cm ph1d cm 0  sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 m=2
-xload_ph2d cm ph2d cm 0  sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 m=2
+xload_ph1_1  cm ph1  cm cm sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15
+xload_ph1_2  cm ph1  cm cm sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15
+xload_ph1_3  cm ph1  cm cm sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15
+xload_ph1_4  cm ph1  cm cm sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15
+xload_ph1_5  cm ph1  cm cm sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15
+xload_ph1_6  cm ph1  cm cm sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15
+xload_ph1_7  cm ph1  cm cm sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15
+xload_ph1_8  cm ph1  cm cm sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15
+xload_ph1_9  cm ph1  cm cm sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15
+xload_ph1_10 cm ph1  cm cm sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15
+xload_ph1_11 cm ph1  cm cm sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15
+xload_ph1_12 cm ph1  cm cm sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15
+xload_ph1_13 cm ph1  cm cm sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15
+xload_ph1_14 cm ph1  cm cm sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15
+xload_ph1_15 cm ph1  cm cm sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15
+xload_ph1_16 cm ph1  cm cm sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15
+xload_ph2_1  cm ph2  cm cm sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15
+xload_ph2_2  cm ph2  cm cm sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15
+xload_ph2_3  cm ph2  cm cm sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15
+xload_ph2_4  cm ph2  cm cm sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15
+xload_ph2_5  cm ph2  cm cm sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15
+xload_ph2_6  cm ph2  cm cm sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15
+xload_ph2_7  cm ph2  cm cm sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15
+xload_ph2_8  cm ph2  cm cm sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15
+xload_ph2_9  cm ph2  cm cm sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15
+xload_ph2_10 cm ph2  cm cm sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15
+xload_ph2_11 cm ph2  cm cm sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15
+xload_ph2_12 cm ph2  cm cm sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15
+xload_ph2_13 cm ph2  cm cm sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15
+xload_ph2_14 cm ph2  cm cm sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15
+xload_ph2_15 cm ph2  cm cm sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15
+xload_ph2_16 cm ph2  cm cm sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15
+xload_ph1d_1  cm ph1d cm 0  sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15
+xload_ph1d_2  cm ph1d cm 0  sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15
+xload_ph2d_1  cm ph2d cm 0  sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15
+xload_ph2d_2  cm ph2d cm 0  sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15
 
 .nodeset v(phase) = {vdd}
 

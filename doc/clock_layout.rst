@@ -40,7 +40,7 @@ ph2d      met3   top edge                    delayed phase of CH_out
 4 Sign-off
 ==========
 
-``signoff run signoff/chopclk.toml`` on the tree of commit 6a4968a ends in SIGNOFF PASS. The KLayout deck and Magic's full rules find no DRC error, netgen matches Magic's flattened extraction to ``design/chopamp/clock.spice``, and the extraction with wiring capacitance (``parasitics = "c"``, the default) is the netlist of the spec runs. The clock duty bench ``benches/clock_duty.sp`` runs on that netlist at tt, ss_hot and ff_cold, with clk at 25, 50 and 75 % duty, and the block's own switches as loads: on each of ph1 and ph2 the two switches of CH_in and the two of CH_fb, 16 fingers of 5/0.15 um nfet_01v8_lvt, and on each of ph1d and ph2d the two switches of CH_out, 2 fingers of 2/0.15 um. The spec group took 23 s on 8 cores, which two CI runs shared at the time.
+``signoff run signoff/chopclk.toml`` on the tree of commit 6a4968a ends in SIGNOFF PASS. The KLayout deck and Magic's full rules find no DRC error, netgen matches Magic's flattened extraction to ``design/chopamp/clock.spice``, and the extraction with wiring capacitance (``parasitics = "c"``, the default) is the netlist of the spec runs. The clock duty bench ``benches/clock_duty.sp`` runs on that netlist at tt, ss_hot and ff_cold, with clk at 25, 50 and 75 % duty, and the block's own switches as loads: on each of ph1 and ph2 the two switches of CH_in and the two of CH_fb, 16 fingers of 5/0.15 um nfet_01v8_lvt, and on each of ph1d and ph2d the two switches of CH_out, 2 fingers of 2/0.15 um. The spec group took 23 s on 8 cores, which two CI runs shared at the time. The loads were first written as one kit instance with m = 16 or m = 2. They are now one instance a finger, and ``signoff run signoff/chopclk.toml`` on the working tree after commit 7acebc5 gave the figures of section 5 to the printed digits.
 
 The rows of the configuration are the project's own. The ph1 and ph2 high-time difference must stay within 1 ns. The ph1d and ph2d difference is held to 10 ns, the divider's delay difference that the offset budget of the plan allows in the 50 us chop period. Both gaps are held to 10 to 40 ns and the supply current to 1 uA, the clock current of the plan. The delays are printed against the 150 to 250 ns that ``tests/test_clock.py`` holds at tt, and gate nothing.
 

@@ -173,12 +173,16 @@ def test_duty_bench_loads_are_the_switches_of_the_block():
     for line in DUTY_DECK.read_text().splitlines():
         fields = line.split()
         if fields and fields[0].startswith("xload_"):
+            assert not any(item.lower().startswith("m=") for item in fields), line
             params = dict(item.split("=") for item in fields[6:])
-            loads[fields[2]] = (fields[5], float(params["W"]), float(params["L"]), int(params["m"]))
+            shape = (fields[5], float(params["W"]), float(params["L"]))
+            count = loads.get(fields[2], (shape, 0))[1]
+            assert loads.get(fields[2], (shape, 0))[0] == shape, line
+            loads[fields[2]] = (shape, count + 1)
 
     # two switches of CH_in and two of CH_fb on each of ph1 and ph2, two of CH_out on ph1d and ph2d
     switch = "sky130_fd_pr__nfet_01v8_lvt"
     chopper, output = sizes["ch_in"], sizes["ch_out"]
     for phase in ("ph1", "ph2"):
-        assert loads[phase] == (switch, chopper["w"], chopper["l"], 4 * chopper["fingers"])
-        assert loads[phase + "d"] == (switch, output["w"], output["l"], 2 * output["fingers"])
+        assert loads[phase] == ((switch, chopper["w"], chopper["l"]), 4 * chopper["fingers"])
+        assert loads[phase + "d"] == ((switch, output["w"], output["l"]), 2 * output["fingers"])

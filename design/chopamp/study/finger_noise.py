@@ -14,6 +14,7 @@ ROOT = HERE.parents[2]
 sys.path.insert(0, str(ROOT))
 
 from jalon import spice  # noqa: E402
+from jalon.blocks.schematic import write as write_schematic  # noqa: E402
 
 DESIGN = ROOT / "design" / "chopamp"
 BUILD  = ROOT / "build" / "study" / "finger_noise"
@@ -99,14 +100,8 @@ def parameters(process):
 
 
 def schematic(folder):
-    target = folder / "chopamp.spice"
-    python = ROOT / ".venv" / "bin" / "python"
-    done = subprocess.run([str(python if python.is_file() else sys.executable), "-m", "jalon.blocks.schematic",
-                           "--design", str(DESIGN), str(target), str(DESIGN / "clock.spice")],
-                          cwd=ROOT, capture_output=True, text=True)
-    if done.returncode:
-        raise RuntimeError(f"schematic: {done.stderr.strip() or done.stdout.strip()}")
-    return target
+    folder.mkdir(parents=True, exist_ok=True)
+    return write_schematic(folder / "chopamp.spice", parts=[DESIGN / "clock.spice"], design=DESIGN)
 
 
 def one(folder, name, process, temp, vdd, sizes, lone):

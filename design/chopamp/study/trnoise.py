@@ -16,6 +16,7 @@ ROOT = HERE.parents[2]
 sys.path.insert(0, str(ROOT))
 
 from jalon import spice  # noqa: E402
+from jalon.blocks.schematic import write as write_schematic  # noqa: E402
 from jalon.noise import NoiseError, folded, interpolate, read_raw  # noqa: E402
 
 DESIGN  = ROOT / "design" / "chopamp"
@@ -159,14 +160,7 @@ echo "fit_runs = 1"
 
 def schematic(folder):
     folder.mkdir(parents=True, exist_ok=True)
-    target = folder / "chopamp.spice"
-    python = ROOT / ".venv" / "bin" / "python"
-    done = subprocess.run([str(python if python.is_file() else sys.executable), "-m", "jalon.blocks.schematic",
-                           "--design", str(DESIGN), str(target), str(DESIGN / "clock.spice")],
-                          cwd=ROOT, capture_output=True, text=True)
-    if done.returncode:
-        raise StudyError(f"schematic: {done.stderr.strip() or done.stdout.strip()}")
-    return target
+    return write_schematic(folder / "chopamp.spice", parts=[DESIGN / "clock.spice"], design=DESIGN)
 
 
 def run_fit(folder):
